@@ -1,0 +1,193 @@
+"""Extractor tests on analytic responses."""
+
+import numpy as np
+import pytest
+from scipy import signal
+
+from measure.extract import (MeasureError, enc_electrons, f3db, group_delay, group_delay_deviation,
+                             integrated_noise, lock_time, nonlinearity, pulse_peak, worst)
+
+CORNER = 40e6
+
+
+def bessel(corner=CORNER):
+    return signal.bessel(4, 2 * np.pi * corner, analog=True, norm="mag")
+
+
+def response(corner=CORNER, f_max=400e6):
+    freq = np.logspace(4, np.log10(f_max), 2000)
+    _, h = signal.freqs(*bessel(corner), worN=2 * np.pi * freq)
+    return freq, h
+
+
+def shaped_pulse(corner=CORNER, tau=50e-9, t_stop=300e-9, sign=1.0):
+    """CSA step with exponential decay through the Bessel shaper, starting at 20 ns."""
+    b, a = bessel(corner)
+    csa = ([1.0, 0.0], [1.0, 1.0 / tau])
+    num = np.polymul(b, csa[0])
+    den = np.polymul(a, csa[1])
+    t = np.linspace(0, t_stop, 6001)
+    u = (t >= 20e-9).astype(float)
+    _, y, _ = signal.lsim((num, den), u, t)
+    return t, sign * y
+
+
+# corner frequency
+def test_f3db_known_answer():
+    freq, h = response()
+    assert f3db(freq, h) == pytest.approx(CORNER, rel=0.005)
+
+
+def test_f3db_catches_doubled_time_constant():
+    freq, h = response(CORNER / 2)
+    assert f3db(freq, h) == pytest.approx(CORNER / 2, rel=0.005)
+
+
+def test_f3db_rejects_short_sweep():
+    freq, h = response(f_max=30e6)
+    with pytest.raises(MeasureError):
+        f3db(freq, h)
+
+
+# group delay
+def test_group_delay_dc_value():
+    freq, h = response()
+    delay = group_delay(freq, h)
+    assert delay[0] == pytest.approx(8.41e-9, rel=0.01)
+
+
+def test_group_delay_doubles_with_time_constant():
+    freq, h = response(CORNER / 2)
+    assert group_delay(freq, h)[0] == pytest.approx(2 * 8.41e-9, rel=0.01)
+
+
+def test_group_delay_deviation_of_bessel():
+    freq, h = response()
+    assert group_delay_deviation(freq, h, CORNER) == pytest.approx(1.8, abs=0.3)
+
+
+def test_group_delay_rejects_magnitude_only():
+    freq, h = response()
+    with pytest.raises(MeasureError):
+        group_delay(freq, np.abs(h))
+
+
+def test_group_delay_deviation_rejects_short_sweep():
+    freq, h = response(f_max=30e6)
+    with pytest.raises(MeasureError):
+        group_delay_deviation(freq, h, CORNER)
+
+
+# pulse peak
+def test_pulse_peak_known_answer():
+    t, v = shaped_pulse()
+    amplitude, t_peak = pulse_peak(t, v, 20e-9)
+    assert amplitude == pytest.approx(0.85, abs=0.02)
+    assert t_peak == pytest.approx(15.7e-9, abs=0.8e-9)
+
+
+def test_pulse_peak_catches_doubled_time_constant():
+    _, t_fast = pulse_peak(*shaped_pulse(), 20e-9)
+    _, t_slow = pulse_peak(*shaped_pulse(CORNER / 2), 20e-9)
+    assert t_slow > 1.5 * t_fast
+
+
+def test_pulse_peak_keeps_sign_of_inverted_pulse():
+    amplitude, _ = pulse_peak(*shaped_pulse(sign=-1.0), 20e-9)
+    assert amplitude == pytest.approx(-0.85, abs=0.02)
+
+
+def test_pulse_peak_rejects_truncated_waveform():
+    t, v = shaped_pulse()
+    cut = t < 40e-9
+    with pytest.raises(MeasureError):
+        pulse_peak(t[cut], v[cut], 20e-9)
+
+
+def test_pulse_peak_rejects_missing_baseline():
+    t, v = shaped_pulse()
+    with pytest.raises(MeasureError):
+        pulse_peak(t[t >= 20e-9], v[t >= 20e-9], 20e-9)
+
+
+def test_pulse_peak_rejects_nan():
+    t, v = shaped_pulse()
+    v[100] = np.nan
+    with pytest.raises(MeasureError):
+        pulse_peak(t, v, 20e-9)
+
+
+# nonlinearity
+def test_nonlinearity_of_straight_line_is_zero():
+    q = np.array([1, 2, 4, 6, 8, 10, 12.0])
+    assert nonlinearity(q, 16.7 * q + 3) == pytest.approx(0, abs=1e-9)
+
+
+def test_nonlinearity_known_answer():
+    q = np.array([0.0, 1.0, 2.0])
+    peaks = np.array([0.0, 1.1, 2.0])
+    # line 0.0333 + q; residuals -0.0333, +0.0667, -0.0333; full scale 2.0333
+    assert nonlinearity(q, peaks) == pytest.approx(100 * 0.06667 / 2.03333, rel=1e-3)
+
+
+def test_nonlinearity_rejects_too_few_points():
+    with pytest.raises(MeasureError):
+        nonlinearity([1, 2], [1, 2])
+
+
+# lock time
+def test_lock_time_last_exit():
+    t = np.linspace(0, 25e-6, 2501)
+    v = 0.2 + 0.05 * np.exp(-(t - 1e-6) / 2e-6) * (t >= 1e-6)
+    expected = 1e-6 + 2e-6 * np.log(0.05 / 0.01)
+    assert lock_time(t, v, 0.19, 0.21, 1e-6) == pytest.approx(expected - 1e-6, abs=2e-8)
+
+
+def test_lock_time_from_below():
+    t = np.linspace(0, 25e-6, 2501)
+    v = 0.2 - 0.05 * np.exp(-(t - 1e-6) / 2e-6) * (t >= 1e-6)
+    expected = 2e-6 * np.log(0.05 / 0.01)
+    assert lock_time(t, v, 0.19, 0.21, 1e-6) == pytest.approx(expected, abs=2e-8)
+
+
+def test_lock_time_never_inside_is_whole_window():
+    t = np.linspace(0, 25e-6, 251)
+    assert lock_time(t, np.full(t.size, 0.3), 0.19, 0.21, 1e-6) == pytest.approx(24e-6)
+
+
+# noise
+def test_integrated_noise_white():
+    f = np.logspace(3, np.log10(2e9), 500)
+    rms = integrated_noise(f, np.full(f.size, 1e-9))
+    assert rms == pytest.approx(1e-9 * np.sqrt(2e9 - 1e3), rel=1e-6)
+
+
+def test_integrated_noise_rejects_short_sweep():
+    f = np.logspace(3, 8, 100)
+    with pytest.raises(MeasureError):
+        integrated_noise(f, np.full(f.size, 1e-9))
+
+
+def test_enc_rejects_bad_gain():
+    with pytest.raises(MeasureError):
+        enc_electrons(1e-3, 0.0)
+    assert enc_electrons(2e-3, 1e-5) == pytest.approx(200)
+
+
+# worst of several
+def test_worst_min_both_orders():
+    assert worst({"a": 50.0, "b": 40.0}, "min") == ("b", 40.0)
+    assert worst({"b": 40.0, "a": 50.0}, "min") == ("b", 40.0)
+    assert worst({"a": 40.0, "b": 50.0}, "min") == ("a", 40.0)
+
+
+def test_worst_max_both_orders():
+    assert worst({"a": 1.0, "b": 3.0}, "max") == ("b", 3.0)
+    assert worst({"a": 3.0, "b": 1.0}, "max") == ("a", 3.0)
+
+
+def test_worst_rejects_missing():
+    with pytest.raises(MeasureError):
+        worst({"a": 1.0, "b": float("nan")}, "max")
+    with pytest.raises(MeasureError):
+        worst({}, "min")
