@@ -41,8 +41,10 @@ def emit(name, value):
 def locked():
     env, folder = prepare()
     table = folder / "shaper_ac.txt"
-    control = chain.trim_search() + chain.lock(env["SIGNOFF_TEMP"]) + chain.force() \
-        + chain.shaper_ac(table.name)
+    control = chain.trim_search() + chain.lock(env["SIGNOFF_TEMP"]) + chain.force() + [
+        f"let master_dc = {chain.MASTER_OUT_DC}",
+        'echo "master_dc = $&master_dc"',
+    ] + chain.shaper_ac(table.name)
     figures, text = run(chain.deck(env, control), folder, "locked")
     check_temperatures(text, env["SIGNOFF_TEMP"])
     code, _ = chain.check_trim(figures)

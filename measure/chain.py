@@ -12,8 +12,9 @@ VREG = 1.25
 REFERENCE_HZ = 5e6
 
 # probes of the master integrator and the shaper input
-MASTER_IN = "v(xdut.xtuning.min_p, xdut.xtuning.min_n)"
-MASTER_OUT = "v(xdut.xtuning.mout_p, xdut.xtuning.mout_n)"
+MASTER_IN = "v(frefp, frefn)"
+MASTER_OUT = "v(xdut.xtuning.mastp, xdut.xtuning.mastn)"
+MASTER_OUT_DC = "v(xdut.xtuning.mastp) - v(xdut.xtuning.mastn)"
 SHAPER_IN = "v(xdut.csa_out, xdut.dummy_out)"
 SHAPER_OUT = "v(outp, outn)"
 

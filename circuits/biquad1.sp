@@ -1,0 +1,37 @@
+* first biquad
+* Bessel pair f0 = 57.21 MHz, Q = 0.5219. Node 1 is the integrator node, node 2 the output.
+.subckt biquad1 inp inn outp outn t4 t3 t2 t1 t0 vreg vwell vss
+
+* input transconductor into node 1
+xin inp inn n1p n1n vreg vwell vss gm_input
+
+* node 1 to node 2
+xint2 n1p n1n outp outn vreg vwell vss gm_unit
+
+* node 2 back to node 1, inverted
+xfb outn outp n1p n1n vreg vwell vss gm_unit
+
+* damping at node 2, two units
+xdamp1 outn outp outp outn vreg vwell vss gm_unit
+xdamp2 outn outp outp outn vreg vwell vss gm_unit
+
+* common-mode feedback
+xcm1 n1p n1n n1p n1n vreg vwell vss cmfb size=1.26
+xcm2 outp outn outp outn vreg vwell vss cmfb size=1.42
+
+* node capacitance
+xbank1 n1p n1n t4 t3 t2 t1 t0 vreg vss cap_bank scale=0.787 base=288
+xbank2 outp outn t4 t3 t2 t1 t0 vreg vss cap_bank scale=0.887 base=335
+
+* buffer input replica, 20 fF scaled by 40/57.21
+xsq1p n1p vss cap_cmim w=3.0u l=3.0u ; 14.0 fF squarer buffer replica
+xsq1n n1n vss cap_cmim w=3.0u l=3.0u ; 14.0 fF squarer buffer replica
+xsq2p outp vss cap_cmim w=3.0u l=3.0u ; 14.0 fF squarer buffer replica
+xsq2n outn vss cap_cmim w=3.0u l=3.0u ; 14.0 fF squarer buffer replica
+
+* wire loads
+xw1p n1p vss cparasitic c=5f
+xw1n n1n vss cparasitic c=5f
+xw2p outp vss cparasitic c=5f
+xw2n outn vss cparasitic c=5f
+.ends

@@ -1,0 +1,27 @@
+* common-mode feedback inverters
+* Three inverting stages close a negative common-mode loop around the node pair it
+* senses. The differential currents of the sense pair cancel at the first inner
+* node, so only the common mode is fed back. size scales the drive pair so that
+* drive gm over node capacitance is the same at every node (size=1 for 0.5 pF).
+.subckt cmfb sp sn p n vreg vwell vss size=1
+
+* common-mode sense
+xns1 sense sp vss vss sg13_lv_nmos w=0.2u l=0.18u ; unit finger, tracks the signal inverters' trip point
+xps1 sense sp vreg vwell sg13_lv_pmos w=0.4u l=0.18u ; unit finger, tracks the signal inverters' trip point
+xns2 sense sn vss vss sg13_lv_nmos w=0.2u l=0.18u ; unit finger, tracks the signal inverters' trip point
+xps2 sense sn vreg vwell sg13_lv_pmos w=0.4u l=0.18u ; unit finger, tracks the signal inverters' trip point
+xnl1 sense sense vss vss sg13_lv_nmos w=0.15u l=0.5u ; weak diode, sense gain near 3
+xpl1 sense sense vreg vwell sg13_lv_pmos w=0.3u l=0.5u ; weak diode, sense gain near 3
+
+* second stage
+xni drive sense vss vss sg13_lv_nmos w=0.2u l=0.18u ; unit finger
+xpi drive sense vreg vwell sg13_lv_pmos w=0.4u l=0.18u ; unit finger
+xnl2 drive drive vss vss sg13_lv_nmos w=0.15u l=0.5u ; weak diode, stage gain near 2
+xpl2 drive drive vreg vwell sg13_lv_pmos w=0.3u l=0.5u ; weak diode, stage gain near 2
+
+* drive into the node pair
+xnd1 p drive vss vss sg13_lv_nmos w={0.2u*size} l=0.18u ; one finger per 0.5 pF of node
+xpd1 p drive vreg vwell sg13_lv_pmos w={0.4u*size} l=0.18u ; one finger per 0.5 pF of node
+xnd2 n drive vss vss sg13_lv_nmos w={0.2u*size} l=0.18u ; one finger per 0.5 pF of node
+xpd2 n drive vreg vwell sg13_lv_pmos w={0.4u*size} l=0.18u ; one finger per 0.5 pF of node
+.ends
