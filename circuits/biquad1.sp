@@ -21,7 +21,7 @@ xcm2 outp outn outp outn vreg vwell vss cmfb size=1.42
 
 * node capacitance
 xbank1 n1p n1n t4 t3 t2 t1 t0 vreg vss cap_bank scale=0.787 base=288
-xbank2 outp outn t4 t3 t2 t1 t0 vreg vss cap_bank scale=0.887 base=335
+xbank2 outp outn t4 t3 t2 t1 t0 vreg vss cap_bank scale=0.887 base=343
 
 * buffer input replica, 20 fF scaled by 40/57.21
 xsq1p n1p vss cap_cmim w=3.0u l=3.0u ; 14.0 fF squarer buffer replica

@@ -19,8 +19,8 @@ xcm3 n3p n3n n3p n3n vreg vwell vss cmfb size=1.21
 xcm4 outp outn outp outn vreg vwell vss cmfb size=1.05
 
 * node capacitance
-xbank3 n3p n3n t4 t3 t2 t1 t0 vreg vss cap_bank scale=0.756 base=290
-xbank4 outp outn t4 t3 t2 t1 t0 vreg vss cap_bank scale=0.655 base=193
+xbank3 n3p n3n t4 t3 t2 t1 t0 vreg vss cap_bank scale=0.756 base=276
+xbank4 outp outn t4 t3 t2 t1 t0 vreg vss cap_bank scale=0.655 base=206
 
 * buffer input replica, 20 fF scaled by 40/64.13
 xsq3p n3p vss cap_cmim w=2.83u l=2.83u ; 12.5 fF squarer buffer replica

@@ -8,16 +8,16 @@
 .subckt gm_input inp inn outp outn vreg vwell vss
 
 * signal inverter from inp to outn
-xna1 outn inp vss vss sg13_lv_nmos w=0.38u l=0.5u ; two fingers give about the unit's gm at L = 0.5 um
-xpa1 outn inp vreg vwell sg13_lv_pmos w=1.0u l=0.5u ; 2.63 times NMOS cancels the second-order term
-xna2 outn inp vss vss sg13_lv_nmos w=0.38u l=0.5u ; two fingers give about the unit's gm at L = 0.5 um
-xpa2 outn inp vreg vwell sg13_lv_pmos w=1.0u l=0.5u ; 2.63 times NMOS cancels the second-order term
+xna1 outn inp vss vss sg13_lv_nmos w=0.48u l=0.5u ; two fingers give 1.3 times unit gm, which restores unity DC gain
+xpa1 outn inp vreg vwell sg13_lv_pmos w=1.26u l=0.5u ; 2.63 times NMOS cancels the second-order term
+xna2 outn inp vss vss sg13_lv_nmos w=0.48u l=0.5u ; two fingers give 1.3 times unit gm, which restores unity DC gain
+xpa2 outn inp vreg vwell sg13_lv_pmos w=1.26u l=0.5u ; 2.63 times NMOS cancels the second-order term
 
 * signal inverter from inn to outp
-xnb1 outp inn vss vss sg13_lv_nmos w=0.38u l=0.5u ; two fingers give about the unit's gm at L = 0.5 um
-xpb1 outp inn vreg vwell sg13_lv_pmos w=1.0u l=0.5u ; 2.63 times NMOS cancels the second-order term
-xnb2 outp inn vss vss sg13_lv_nmos w=0.38u l=0.5u ; two fingers give about the unit's gm at L = 0.5 um
-xpb2 outp inn vreg vwell sg13_lv_pmos w=1.0u l=0.5u ; 2.63 times NMOS cancels the second-order term
+xnb1 outp inn vss vss sg13_lv_nmos w=0.48u l=0.5u ; two fingers give 1.3 times unit gm, which restores unity DC gain
+xpb1 outp inn vreg vwell sg13_lv_pmos w=1.26u l=0.5u ; 2.63 times NMOS cancels the second-order term
+xnb2 outp inn vss vss sg13_lv_nmos w=0.48u l=0.5u ; two fingers give 1.3 times unit gm, which restores unity DC gain
+xpb2 outp inn vreg vwell sg13_lv_pmos w=1.26u l=0.5u ; 2.63 times NMOS cancels the second-order term
 
 * common-mode feedforward loads
 * Loads and gain enhancement pair match the unit, so node 1 sees a unit's load.

@@ -84,4 +84,4 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 
 The command benches (`locked`, `main`, `enc`, `linearity`) are in `measure/benches.py`. Each runs one ngspice session per corner and sample. It sweeps the 32 trim codes at 27 C with `en` low and keeps the code that brings the master's unity-gain frequency nearest 5 MHz, locks the loop in a 25 us transient at the corner temperature, and then measures with `vctrl` forced to its locked value.
 
-`.ci/run` took 0 min on 8 cores in its last run here (a benchmark, not a timed test).
+`.ci/run` took 4 s on 8 cores in its last run here, in a fresh clone, because every chain bench stops at once on the missing blocks (a benchmark, not a timed test).
