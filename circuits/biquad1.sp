@@ -15,13 +15,15 @@ xfb outn outp n1p n1n vreg vwell vss gm_unit
 xdamp1 outn outp outp outn vreg vwell vss gm_unit
 xdamp2 outn outp outp outn vreg vwell vss gm_unit
 
-* common-mode feedback
+* common-mode feedback, drive scaled with node capacitance
 xcm1 n1p n1n n1p n1n vreg vwell vss cmfb size=1.26
 xcm2 outp outn outp outn vreg vwell vss cmfb size=1.42
 
 * node capacitance
-xbank1 n1p n1n t4 t3 t2 t1 t0 vreg vss cap_bank scale=0.787 base=288
-xbank2 outp outn t4 t3 t2 t1 t0 vreg vss cap_bank scale=0.887 base=343
+* Node 1 is 0.94 and node 2 1.07 of 671 fF, which sets Q with the two damping units
+* and the units' output conductance. Code 13 gives f0 at tt.
+xbank1 n1p n1n t4 t3 t2 t1 t0 vreg vss cap_bank scale=0.787 base=323
+xbank2 outp outn t4 t3 t2 t1 t0 vreg vss cap_bank scale=0.887 base=383
 
 * buffer input replica, 20 fF scaled by 40/57.21
 xsq1p n1p vss cap_cmim w=3.0u l=3.0u ; 14.0 fF squarer buffer replica

@@ -3,10 +3,10 @@
 * with its source on vss. The switch then sees the full 1.25 V gate drive, and the
 * common-mode and differential node capacitances trim together.
 * scale sets the bits (scale=1 gives a 22.4 fF LSB, for a C_unit node of 0.8 pF).
-* base is the fixed MIM per side in fF. Set it to 464*scale fF less the other
-* capacitance on the node, so that code 15 gives C_unit*scale and code 0 to 31
-* spans 2.5:1. The open switches of the bank itself add about 9 fF and count as
-* other capacitance.
+* base is the fixed MIM per side in fF, set by the owner of the node from its other
+* capacitance so that the node spans 2.5:1 over codes 0 to 31. The open switches
+* of the bank add about 9 fF. The shaper nodes reach their design capacitance at
+* code 13 at tt, because the gm/C spread at 27 C takes codes 1 (ss) to 30 (ff).
 .subckt cap_bank p n t4 t3 t2 t1 t0 vreg vss scale=1 base=440
 
 * fixed part

@@ -10,8 +10,8 @@ xns1 sense sp vss vss sg13_lv_nmos w=0.2u l=0.18u ; unit finger, tracks the sign
 xps1 sense sp vreg vwell sg13_lv_pmos w=0.4u l=0.18u ; unit finger, tracks the signal inverters' trip point
 xns2 sense sn vss vss sg13_lv_nmos w=0.2u l=0.18u ; unit finger, tracks the signal inverters' trip point
 xps2 sense sn vreg vwell sg13_lv_pmos w=0.4u l=0.18u ; unit finger, tracks the signal inverters' trip point
-xnl1 sense sense vss vss sg13_lv_nmos w=0.15u l=0.5u ; weak diode, sense gain near 3
-xpl1 sense sense vreg vwell sg13_lv_pmos w=0.3u l=0.5u ; weak diode, sense gain near 3
+xnl1 sense sense vss vss sg13_lv_nmos w=0.15u l=1u ; weak diode, sense gain near 6
+xpl1 sense sense vreg vwell sg13_lv_pmos w=0.3u l=1u ; weak diode, sense gain near 6
 
 * second stage
 xni drive sense vss vss sg13_lv_nmos w=0.2u l=0.18u ; unit finger

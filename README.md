@@ -57,7 +57,7 @@ Every figure below comes from the schematic. The command is `signoff sim signoff
 | lock, power, pulse_typical, pulse_corners | 20 us, 4 mW, 150 to 260 mV, 10 to 25 ns | no run | no run | no run | pending, chain incomplete |
 | enc, linearity | 250 e-, 2 % | no run | no run | no run | pending, chain incomplete |
 | regulator_pm, csa_pm, startup | 45 deg, 45 deg, 20 us | no run | no run | no run | pending, blocks not written |
-| cmfb_pm | 45 deg | no run | no run | no run | pending, bench not written |
+| cmfb_pm (cmfb_loop.pm_deg, worst node) | at least 45 deg | 84.0 | 96.6 | 69.3 | pending, bench rail not yet from the regulator |
 | model_agreement | 3 % | no run | no run | no run | pending, model not written |
 
 Transconductor unit figures from the `gm_unit` bench, schematic, at 0, 0.2 and 0.4 V well forward bias:
