@@ -64,9 +64,11 @@ Transconductor unit figures from the `gm_unit` bench, schematic, at 0, 0.2 and 0
 
 | Corner | gm at corner temperature (uS) | gm at 27 C (uS) | input transconductor bow (%) |
 |---|---|---|---|
-| tt | 189, 208, 230 | 189, 208, 230 | 0.34 |
-| slow_cold | 125, 140, 159 | 127, 143, 161 | 0.89 |
-| fast_hot | 260, 280, 303 | 264, 285, 311 | 1.08 |
+| tt | 189, 208, 230 | 189, 208, 230 | 0.19 |
+| slow_cold | 125, 140, 159 | 127, 143, 161 | 1.09 |
+| fast_hot | 260, 280, 303 | 264, 285, 311 | 0.90 |
+
+The shaper alone, from `benches/shaper_ac.sp` (schematic, not yet in the sign-off configuration, run through a scratch configuration that lists the shaper leaves), with the well held at 0.2 V forward bias and the code searched at 27 C, gives 40.30 MHz at code 13 (tt), 39.11 MHz at code 1 (slow_cold) and 38.62 MHz at code 31 (fast_hot), with group-delay deviations of 1.40, 1.95 and 4.44 %. These are unlocked figures, and fast_hot already uses the end of the bank.
 
 The squarer pair with equal inputs implies a locked error of 0.73 % rms over 10 mismatch samples at tt (schematic, `benches/squarer_pair.sp` run by plain ngspice with seeds 1 to 10), just over the 0.7 % share of the budget.
 
