@@ -1,7 +1,5 @@
 """Whole-circuit decks: trim search, lock and forced-loop phases in one ngspice session."""
 
-from pathlib import Path
-
 from .ngspice import ROOT
 
 LEVELS = ["biquad1", "biquad2", "shaper", "tuning", "linphaseshaper"]
@@ -165,8 +163,3 @@ def check_trim(figures):
         raise MeasureError(f"deck chose code {figures.get('code')}, sweep gives {chosen}")
     return chosen, sweep
 
-
-def write(folder, name, text):
-    path = Path(folder) / name
-    path.write_text(text)
-    return path
