@@ -5,8 +5,8 @@ cmfb loop bench
 * with circuits/biquad1.sp and circuits/biquad2.sp.
 
 * rail, trim point well and trim code 13
-vreg vreg 0 1.25
-vwell vwell 0 1.05
+vreg vreg 0 {vref}
+vwell vwell 0 {vref-0.2}
 vt4 t4 0 0
 vt3 t3 0 1.25
 vt2 t2 0 1.25

@@ -1,8 +1,8 @@
 gm unit bench
 
 * rail and tuned well
-vreg vreg 0 1.25
-vwell vwell 0 1.05
+vreg vreg 0 {vref}
+vwell vwell 0 {vref-0.2}
 
 * replica unit sets the trip point
 xtrip trip trip trip trip vreg vwell 0 gm_unit
