@@ -1,15 +1,16 @@
 """Command benches of the whole circuit: locked, main, enc and linearity."""
 
+import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import chain
-from .extract import (MeasureError, f3db, group_delay, group_delay_deviation, integrated_noise,
-                      lock_time, nonlinearity, pulse_peak, enc_electrons)
+from .extract import (MeasureError, acquire_time, f3db, group_delay, group_delay_deviation, integrated_noise,
+                      lock_time, noise_shares, nonlinearity, pulse_peak, enc_electrons)
 from .ngspice import environment, run
-from .table import read_complex, read_wrdata
+from .table import read_complex, read_raw, read_wrdata
 
 ELECTRON = 1.602176634e-19
 TARGET_HZ = 40e6
@@ -38,6 +39,25 @@ def emit(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+def record_options():
+    """Bench-only stimuli of the recorded runs, from the environment.
+
+    LOCKED_REFERENCE_DC sets the reference's DC level in volts, and
+    LOCKED_MASTER_OFFSET puts an offset source in volts at the master's input.
+    """
+    options = {}
+    for key, name in (("LOCKED_REFERENCE_DC", "reference_dc"), ("LOCKED_MASTER_OFFSET", "master_offset")):
+        value = os.environ.get(key)
+        if value is None:
+            continue
+        try:
+            options[name] = float(value)
+        except ValueError as error:
+            raise MeasureError(f"{key} is not a number: {value!r}") from error
+        print(f"recorded run with {key} at {options[name]:g} V", flush=True)
+    return options
+
+
 def locked():
     env, folder = prepare()
     table = folder / "shaper_ac.txt"
@@ -45,18 +65,19 @@ def locked():
         f"let master_dc = {chain.MASTER_OUT_DC}",
         'echo "master_dc = $&master_dc"',
     ] + chain.shaper_ac(table.name)
-    figures, text = run(chain.deck(env, control), folder, "locked")
+    figures, text = run(chain.deck(env, control, **record_options()), folder, "locked")
     check_temperatures(text, env["SIGNOFF_TEMP"])
     code, _ = chain.check_trim(figures)
     corner, deviation, delay = ac_figures(table)
-    master = figures.get("master_dc")
+    if "master_dc" not in figures:
+        raise MeasureError("the master's DC output was not printed")
+    master = figures["master_dc"]
     emit("code", code)
     emit("well_fb_mv", 1e3 * figures["well_fb_v"])
     emit("f3db_mhz", corner / 1e6)
     emit("gd_dev_pct", deviation)
     emit("gd_dc_ns", delay * 1e9)
-    if master is not None:
-        emit("master_dc_mv", 1e3 * abs(master))
+    emit("master_dc_mv", 1e3 * abs(master))
 
 
 def band_from_sweep(fb_values, corners):
@@ -81,11 +102,18 @@ def main():
         "let isup = -i(vsup)",
         f"wrdata {wave.name} vfb vdiff isup",
     ]
+
+    # release vctrl from each end of the well range
+    control += chain.well_ends()
+    control += chain.acquire("acquire_fb400.txt", "$&vc_clamp")
+    control += chain.acquire("acquire_fb0.txt", f"{chain.VREG}")
+
+    # forced sweep around the locked vctrl for the lock band
     offsets = [-0.12, -0.08, -0.04, 0.0, 0.04, 0.08, 0.12]
     for k, offset in enumerate(offsets):
         table = f"band_{k}.txt"
         control += [f"let vset = vlock + ({offset})", "alter vforce dc=$&vset", "alter rforce = 1",
-                    "op", f"let fbset = {chain.VREG} - v(vwell)", f'echo "band_fb_{k} = $&fbset"']
+                    "op", f"let fbset = {chain.WELL_BIAS}", f'echo "band_fb_{k} = $&fbset"']
         control += chain.shaper_ac(table)
     figures, text = run(chain.deck(env, control), folder, "main")
     check_temperatures(text, env["SIGNOFF_TEMP"])
@@ -98,18 +126,30 @@ def main():
         fbs.append(figures[f"band_fb_{k}"])
         corners.append(f3db(freq, h))
     low, high = band_from_sweep(fbs, corners)
+    emit("band_low_mv", 1e3 * low)
+    emit("band_high_mv", 1e3 * high)
 
-    # lock, ripple, power and pulse from the transient
+    # lock, ripple, offset, power and pulse from the preset run
     t, (fb, vdiff, isup) = read_wrdata(wave, 3)
     t_pulse = 21e-6
     emit("lock_us", 1e6 * lock_time(t, fb, low, high, chain.T_ENABLE))
     quiet = (t >= 18e-6) & (t < t_pulse)
     emit("well_ripple_mv", 1e3 * float(np.ptp(fb[quiet])))
+    emit("out_offset_mv", 1e3 * float(np.mean(vdiff[quiet])))
     emit("power_mw", 1e3 * float(env_vdd(env) * np.mean(isup[quiet])))
     window = t >= 20e-6
     amplitude, peaking = pulse_peak(t[window], vdiff[window], t_pulse)
     emit("peak_mv", 1e3 * amplitude)
     emit("peaking_ns", 1e9 * peaking)
+
+    # acquisition from both ends
+    runs = {}
+    for name in ("fb400", "fb0"):
+        t_run, (fb_run,) = read_wrdata(folder / f"acquire_{name}.txt", 1)
+        runs[name] = (t_run, fb_run)
+        emit(f"start_{name}_mv", 1e3 * float(fb_run[0]))
+        emit(f"final_{name}_mv", 1e3 * float(fb_run[-1]))
+    emit("acquire_us", 1e6 * acquire_time(runs, low, high, chain.T_ENABLE, fbs, corners))
 
 
 def env_vdd(env):
@@ -118,13 +158,14 @@ def env_vdd(env):
 
 def enc():
     env, folder = prepare()
-    noise = folder / "noise.txt"
+    noise = folder / "noise.raw"
     pulse = folder / "pulse.txt"
     charge = 1e-15
     control = chain.trim_search() + chain.lock(env["SIGNOFF_TEMP"]) + chain.force() + [
-        "noise v(outp,outn) idet dec 20 1k 2g",
+        "noise v(outp,outn) idet dec 20 1k 2g 1",
         "setplot noise1",
-        f"wrdata {noise.name} onoise_spectrum",
+        "set filetype=binary",
+        f"write {noise.name}",
         f"alter @idet[pulse] = [ 0 {charge / 2e-9:g} 100n 0.2n 0.2n 1.8n 1 ]",
         "tran 0.05n 400n",
         "let vdiff = v(outp) - v(outn)",
@@ -133,13 +174,16 @@ def enc():
     figures, text = run(chain.deck(env, control), folder, "enc")
     check_temperatures(text, env["SIGNOFF_TEMP"])
     chain.check_trim(figures)
-    freq, (density,) = read_wrdata(noise, 1)
-    rms = integrated_noise(freq, density)
+    vectors = read_raw(noise)
+    shares, rms = noise_shares(vectors["frequency"], vectors)
     t, (vdiff,) = read_wrdata(pulse, 1)
     amplitude, _ = pulse_peak(t, vdiff, 100e-9)
+    per_electron = amplitude / (charge / ELECTRON)
     emit("noise_uv", 1e6 * rms)
-    emit("gain_uv_per_e", 1e6 * amplitude / (charge / ELECTRON))
-    emit("enc_e", enc_electrons(rms, amplitude / (charge / ELECTRON)))
+    emit("gain_uv_per_e", 1e6 * per_electron)
+    for name, value in shares.items():
+        emit(f"enc_{name}_e", enc_electrons(value, per_electron))
+    emit("enc_e", enc_electrons(rms, per_electron))
 
 
 def linearity():

@@ -1,5 +1,7 @@
 """Whole-circuit decks: trim search, lock and forced-loop phases in one ngspice session."""
 
+from pathlib import Path
+
 from .ngspice import ROOT
 
 LEVELS = ["biquad1", "biquad2", "shaper", "tuning", "linphaseshaper"]
@@ -13,7 +15,8 @@ REFERENCE_HZ = 5e6
 MASTER_IN = "v(frefp, frefn)"
 MASTER_OUT = "v(xdut.xtuning.mastp, xdut.xtuning.mastn)"
 MASTER_OUT_DC = "v(xdut.xtuning.mastp) - v(xdut.xtuning.mastn)"
-SHAPER_IN = "v(xdut.csa_out, xdut.dummy_out)"
+SHAPER_IN = "v(xdut.csa_out, xdut.dummy_lp)"
+WELL_BIAS = "v(vreg) - v(vwell)"
 SHAPER_OUT = "v(outp, outn)"
 
 
@@ -25,14 +28,50 @@ def set_code(code):
     return "\n".join(f"alter vt{4 - i} dc={VREG * b}" for i, b in enumerate(bits(code)))
 
 
-def netlist(env, charge_fc=12.0, t_pulse=21e-6):
+def levels(folder=None, master_offset=0.0):
+    """Include lines of the hierarchy above the leaf cells.
+
+    A master offset is a bench-only source in series with the master's
+    positive input, written into a copy of the tuning level in `folder`.
+    """
+    lines = []
+    for name in LEVELS:
+        path = ROOT / "circuits" / (name + ".sp")
+        if name == "tuning" and master_offset:
+            path = offset_copy(path, Path(folder), master_offset)
+        lines.append(f".include {path}")
+    return "\n".join(lines)
+
+
+def offset_copy(path, folder, offset):
+    """Copy of the tuning level with an offset source at the master's positive input."""
+    from .extract import MeasureError
+    out, found = [], False
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == "xmaster":
+            node = fields[1]
+            fields[1] = node + "_offset"
+            out.append(" ".join(fields))
+            out.append(f"vmasteroffset {node}_offset {node} dc {offset:g}")
+            found = True
+        else:
+            out.append(line)
+    if not found:
+        raise MeasureError(f"{path} has no xmaster instance")
+    copy = folder / "tuning_offset.sp"
+    copy.write_text("\n".join(out) + "\n")
+    return copy
+
+
+def netlist(env, charge_fc=12.0, t_pulse=21e-6, reference_dc=0.625, master_offset=0.0):
     """Bench around the top cell: sources with real impedances and next-stage loads."""
-    levels = "\n".join(f".include {ROOT / 'circuits' / (name + '.sp')}" for name in LEVELS)
+    included = levels(env.get("SIGNOFF_DIR"), master_offset)
     current = charge_fc * 1e-15 / 2e-9
     return f"""linphaseshaper chain
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
-{levels}
+{included}
 .option method=gear reltol=1e-4
 
 * supply and references
@@ -48,8 +87,8 @@ cdet det 0 200f
 idet det 0 dc 0 ac 1 pulse(0 {current:.6g} {t_pulse:.6g} 0.2n 0.2n 1.8n 1)
 
 * tuning reference, 150 mV peak differential
-vfp nfp 0 dc 0.625 ac 0.5 sin(0.625 0.075 {REFERENCE_HZ:g} 0)
-vfn nfn 0 dc 0.625 ac 0.5 180 sin(0.625 -0.075 {REFERENCE_HZ:g} 0)
+vfp nfp 0 dc {reference_dc:g} ac 0.5 sin({reference_dc:g} 0.075 {REFERENCE_HZ:g} 0)
+vfn nfn 0 dc {reference_dc:g} ac 0.5 180 sin({reference_dc:g} -0.075 {REFERENCE_HZ:g} 0)
 rfp nfp frefp 1k
 rfn nfn frefn 1k
 
@@ -68,8 +107,12 @@ rt1 nt1 t1 1k
 rt0 nt0 t0 1k
 
 * vctrl forcing, open until the AC phase
+* The switch holds vctrl until enable in the acquisition runs only.
 vforce nforce 0 dc 0.6
 rforce nforce vctrl 1e12
+vrelease nrelease 0 dc 0 pwl(0 0 1 0)
+srelease nforce vctrl nrelease 0 release
+.model release sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
 * next stage
 cloadp outp 0 50f
@@ -108,11 +151,40 @@ def lock(temp, t_stop=T_LOCK, step="2n"):
     return [
         f"option temp={temp}",
         f"tran {step} {t_stop:g}",
-        f"let vfb = {VREG} - v(vwell)",
+        f"let vfb = {WELL_BIAS}",
         "meas tran vlock avg v(vctrl) from=" + f"{t_stop - 1e-6:g} to={t_stop:g}",
         "meas tran fb_end avg vfb from=" + f"{t_stop - 1e-6:g} to={t_stop:g}",
         'echo "vctrl_locked = $&vlock"',
         'echo "well_fb_v = $&fb_end"',
+    ]
+
+
+def well_ends():
+    """Control lines that find the vctrl of each end of the well range.
+
+    The forward bias falls as vctrl rises. Its 0.4 V end is found by a forced
+    sweep, and its 0 V end is vctrl at the rail, where the follower's source
+    is pressed into the rail.
+    """
+    return [
+        "alter rforce = 1",
+        f"dc vforce 0 {VREG} 0.01",
+        f"let fbsweep = {WELL_BIAS}",
+        "meas dc vc_clamp when fbsweep=0.4 fall=1",
+        "alter rforce = 1e12",
+        'echo "vctrl_fb400 = $&vc_clamp"',
+    ]
+
+
+def acquire(name, vctrl_expr, t_stop=T_LOCK, step="2n"):
+    """Control lines of one lock transient with vctrl released from a forced start at enable."""
+    return [
+        f"alter vforce dc={vctrl_expr}",
+        f"alter @vrelease[pwl] = [ 0 1 {T_ENABLE:g} 1 {T_ENABLE + 1e-9:g} 0 ]",
+        f"tran {step} {t_stop:g}",
+        f"let vfb = {WELL_BIAS}",
+        f"wrdata {name} vfb",
+        f"alter @vrelease[pwl] = [ 0 0 1 0 ]",
     ]
 
 

@@ -174,3 +174,115 @@ def worst(values, sense):
         raise MeasureError("sense must be 'min' or 'max'")
     name = pick(values, key=values.get)
     return name, float(values[name])
+
+
+def corner_at(fb, fb_points, corners):
+    """Corner frequency at a forward bias, interpolated in a forced-bias sweep."""
+    fb_points = np.asarray(fb_points, dtype=float)
+    corners = np.asarray(corners, dtype=float)
+    if fb_points.size < 2 or fb_points.shape != corners.shape:
+        raise MeasureError("need a sweep of at least two bias and corner pairs")
+    if not np.all(np.isfinite(fb_points)) or not np.all(np.isfinite(corners)):
+        raise MeasureError("sweep holds NaN or inf")
+    order = np.argsort(fb_points)
+    fb_points, corners = fb_points[order], corners[order]
+    if not np.isfinite(fb) or fb < fb_points[0] or fb > fb_points[-1]:
+        raise MeasureError(f"forward bias {fb} lies outside the sweep")
+    return float(np.interp(fb, fb_points, corners))
+
+
+def acquire_time(runs, low, high, t_enable, fb_points, corners, settle=1e-6, spread=0.01):
+    """Later lock time of runs released from different starts.
+
+    runs maps a name to (time, forward bias). The whole window is returned when
+    any run ends outside the band, or when the final corners, taken over the
+    last `settle` seconds, differ by more than `spread`.
+    """
+    if len(runs) < 2:
+        raise MeasureError("acquisition needs runs from at least two starts")
+    times, finals, windows = {}, {}, {}
+    for name, (t, fb) in runs.items():
+        t, fb = _arrays(t, fb)
+        fb = fb.astype(float)
+        times[name] = lock_time(t, fb, low, high, t_enable)
+        windows[name] = float(t[-1] - t_enable)
+        tail = t >= t[-1] - settle
+        finals[name] = float(np.mean(fb[tail]))
+    window = max(windows.values())
+    if any(times[n] >= windows[n] for n in runs):
+        return window
+    final_corners = [corner_at(fb, fb_points, corners) for fb in finals.values()]
+    if max(final_corners) > (1 + spread) * min(final_corners):
+        return window
+    return worst(times, "max")[1]
+
+
+NOISE_GROUPS = ("csa", "dummy", "rail", "signal", "cmff", "cmfb", "shaper_other", "tuning", "bench")
+
+
+def noise_group(device):
+    """Share of the ENC table that a device of the whole-circuit netlist belongs to."""
+    path = device.lower().split(".")
+    if len(path) < 2 or "xdut" not in path:
+        return "bench"
+    inner = path[path.index("xdut") + 1:]
+    if not inner:
+        raise MeasureError(f"device {device} has no instance below the top cell")
+    top = inner[0]
+    if top == "xcsa":
+        return "csa"
+    if top.startswith("xdummy"):
+        return "dummy"
+    if top in ("xregulator", "xbias"):
+        return "rail"
+    if top == "xtuning":
+        return "tuning"
+    if top != "xshaper":
+        return "shaper_other" if top.startswith("xw") else "tuning"
+    if any(part.startswith("xcm") for part in inner):
+        return "cmfb"
+    leaf = inner[-2] if len(inner) >= 2 else inner[-1]
+    if leaf[:3] in ("xna", "xpa", "xnb", "xpb"):
+        return "signal"
+    if leaf[:3] in ("xnc", "xpc", "xnx", "xpx"):
+        return "cmff"
+    return "shaper_other"
+
+
+def device_totals(names):
+    """Names of per-device total noise vectors among a noise plot's vectors.
+
+    A device's parts are named after it with a suffix, so a vector whose name
+    extends another vector's name by '_' and more is a part, not a device.
+    """
+    devices = sorted(n[len("onoise_"):] for n in names
+                     if n.startswith("onoise_") and n != "onoise_spectrum")
+    totals = []
+    present = set(devices)
+    for name in devices:
+        pieces = name.split("_")
+        if any("_".join(pieces[:k]) in present for k in range(1, len(pieces))):
+            continue
+        totals.append(name)
+    if not totals:
+        raise MeasureError("noise plot holds no per-device vectors")
+    return totals
+
+
+def noise_shares(freq, vectors, f_low=1e3, f_high=2e9, tolerance=0.02):
+    """Integrated output noise of each group, and the total, in V rms.
+
+    vectors maps a vector name of ngspice's noise1 plot to its density. The
+    groups' powers must add up to the total within `tolerance`.
+    """
+    if "onoise_spectrum" not in vectors:
+        raise MeasureError("noise plot has no onoise_spectrum")
+    total = integrated_noise(freq, vectors["onoise_spectrum"], f_low, f_high)
+    powers = dict.fromkeys(NOISE_GROUPS, 0.0)
+    for device in device_totals(vectors):
+        rms = integrated_noise(freq, vectors["onoise_" + device], f_low, f_high)
+        powers[noise_group(device)] += rms ** 2
+    summed = sum(powers.values())
+    if total <= 0 or abs(summed / total ** 2 - 1) > tolerance:
+        raise MeasureError(f"device noise adds to {np.sqrt(summed):.4g} V, total is {total:.4g} V")
+    return {name: float(np.sqrt(p)) for name, p in powers.items()}, total

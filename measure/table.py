@@ -38,3 +38,50 @@ def read_complex(path):
     """Read wrdata of real and imaginary parts written as two vectors."""
     x, (re, im) = read_wrdata(path, 2)
     return x, re + 1j * im
+
+
+def read_raw(path):
+    """Read the real vectors of an ngspice binary rawfile of one plot.
+
+    Returns a dict of name to array, the scale (frequency or time) included.
+    """
+    try:
+        data = open(path, "rb").read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path} is not a binary rawfile")
+    header = data[:marker].decode("ascii", errors="replace").splitlines()
+    fields = {}
+    names = []
+    in_variables = False
+    for line in header:
+        if in_variables:
+            parts = line.split("\t")
+            parts = [p for p in parts if p != ""]
+            if len(parts) < 3 or not parts[0].strip().isdigit():
+                raise MeasureError(f"{path}: garbled variable line {line!r}")
+            names.append(parts[1].strip())
+            continue
+        if line.startswith("Variables:"):
+            in_variables = True
+            continue
+        key, _, value = line.partition(":")
+        fields[key.strip().lower()] = value.strip()
+    if "complex" in fields.get("flags", ""):
+        raise MeasureError(f"{path}: complex plots are not read here")
+    try:
+        count = int(fields["no. variables"])
+        points = int(fields["no. points"])
+    except (KeyError, ValueError) as error:
+        raise MeasureError(f"{path}: header lacks its counts") from error
+    if count != len(names) or count == 0:
+        raise MeasureError(f"{path}: {len(names)} variables listed, header says {count}")
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) != 8 * count * points:
+        raise MeasureError(f"{path}: {len(body)} bytes of values, expected {8 * count * points}")
+    values = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{path}: values hold NaN or inf")
+    return {name: values[:, k].copy() for k, name in enumerate(names)}

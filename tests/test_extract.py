@@ -4,8 +4,9 @@ import numpy as np
 import pytest
 from scipy import signal
 
-from measure.extract import (MeasureError, enc_electrons, f3db, group_delay, group_delay_deviation,
-                             integrated_noise, lock_time, nonlinearity, pulse_peak, worst)
+from measure.extract import (MeasureError, acquire_time, corner_at, enc_electrons, f3db, group_delay,
+                             group_delay_deviation, integrated_noise, lock_time, nonlinearity,
+                             pulse_peak, worst)
 
 CORNER = 40e6
 
@@ -191,3 +192,66 @@ def test_worst_rejects_missing():
         worst({"a": 1.0, "b": float("nan")}, "max")
     with pytest.raises(MeasureError):
         worst({}, "min")
+
+
+# acquisition from both ends of the well range
+FB_SWEEP = [0.1, 0.2, 0.3]
+F_SWEEP = [36e6, 40e6, 44e6]
+
+
+def released(start, final, tau, t_enable=1e-6):
+    t = np.linspace(0, 25e-6, 2501)
+    fb = np.where(t < t_enable, start, final + (start - final) * np.exp(-(t - t_enable) / tau))
+    return t, fb
+
+
+def entry(start, final, tau, edge):
+    """Time after enable at which an exponential from start reaches edge."""
+    return tau * np.log((start - final) / (edge - final))
+
+
+def test_corner_at_interpolates():
+    assert corner_at(0.25, FB_SWEEP, F_SWEEP) == pytest.approx(42e6)
+    assert corner_at(0.25, FB_SWEEP[::-1], F_SWEEP[::-1]) == pytest.approx(42e6)
+
+
+def test_corner_at_refuses_outside_sweep():
+    with pytest.raises(MeasureError):
+        corner_at(0.5, FB_SWEEP, F_SWEEP)
+
+
+def test_acquire_known_answer_both_orders():
+    low, high = 0.17, 0.23
+    slow = released(0.0, 0.2, 4e-6)
+    fast = released(0.4, 0.2, 1e-6)
+    expected = entry(0.0, 0.2, 4e-6, low)
+    for runs in ({"low": slow, "high": fast}, {"high": fast, "low": slow}):
+        got = acquire_time(runs, low, high, 1e-6, FB_SWEEP, F_SWEEP)
+        assert got == pytest.approx(expected, abs=2e-8)
+    slow_high = released(0.4, 0.2, 4e-6)
+    fast_low = released(0.0, 0.2, 1e-6)
+    got = acquire_time({"low": fast_low, "high": slow_high}, low, high, 1e-6, FB_SWEEP, F_SWEEP)
+    assert got == pytest.approx(entry(0.4, 0.2, 4e-6, high), abs=2e-8)
+
+
+def test_acquire_dead_loop_is_whole_window():
+    t = np.linspace(0, 25e-6, 2501)
+    stuck = (t, np.full(t.size, 0.0))
+    assert acquire_time({"low": stuck, "high": released(0.4, 0.2, 1e-6)}, 0.17, 0.23, 1e-6,
+                        FB_SWEEP, F_SWEEP) == pytest.approx(24e-6)
+
+
+def test_acquire_split_finals_are_whole_window():
+    # both inside the band, but 0.18 and 0.22 map to 39.2 and 40.8 MHz, 4 % apart
+    runs = {"low": released(0.0, 0.18, 1e-6), "high": released(0.4, 0.22, 1e-6)}
+    assert acquire_time(runs, 0.17, 0.23, 1e-6, FB_SWEEP, F_SWEEP) == pytest.approx(24e-6)
+
+
+def test_acquire_refuses_one_run_and_garbage():
+    with pytest.raises(MeasureError):
+        acquire_time({"low": released(0.0, 0.2, 1e-6)}, 0.17, 0.23, 1e-6, FB_SWEEP, F_SWEEP)
+    t, fb = released(0.0, 0.2, 1e-6)
+    fb[10] = np.nan
+    with pytest.raises(MeasureError):
+        acquire_time({"low": (t, fb), "high": released(0.4, 0.2, 1e-6)}, 0.17, 0.23, 1e-6,
+                     FB_SWEEP, F_SWEEP)

@@ -71,3 +71,27 @@ def test_log_temperatures():
     text = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n" \
            "Doing analysis at TEMP = 70.000000 and TNOM = 27.000000\n"
     assert chain.temperatures_in_log(text) == [27.0, 70.0]
+
+
+# bench-only master offset
+def test_offset_copy_puts_source_at_master_input(tmp_path):
+    level = tmp_path / "tuning.sp"
+    level.write_text("* tuning\n.subckt tuning a b\nxmaster mip min out vss master_int\n.ends\n")
+    copy = chain.offset_copy(level, tmp_path, 5e-3)
+    lines = copy.read_text().splitlines()
+    assert "xmaster mip_offset min out vss master_int" in lines
+    assert "vmasteroffset mip_offset mip dc 0.005" in lines
+
+
+def test_offset_copy_refuses_level_without_master(tmp_path):
+    level = tmp_path / "tuning.sp"
+    level.write_text("* tuning\n.subckt tuning a b\n.ends\n")
+    with pytest.raises(MeasureError):
+        chain.offset_copy(level, tmp_path, 5e-3)
+
+
+def test_deck_holds_release_switch_and_reference_level():
+    env = {"SIGNOFF_HEADER": "h.sp", "SIGNOFF_NETLIST": "n.sp", "SIGNOFF_DIR": "."}
+    text = chain.deck(env, ["op"], reference_dc=0.45)
+    assert "srelease nforce vctrl nrelease 0 release" in text
+    assert "sin(0.45 0.075 5e+06 0)" in text

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from measure.extract import MeasureError
-from measure.table import read_complex, read_wrdata
+from measure.table import read_complex, read_raw, read_wrdata
 
 CASES = Path(__file__).parent / "cases"
 
@@ -23,3 +23,31 @@ def test_reads_two_vectors():
 def test_rejects_bad_input(name):
     with pytest.raises(MeasureError):
         read_wrdata(CASES / name, 2)
+
+
+# binary rawfile
+def test_reads_noise_plot():
+    vectors = read_raw(CASES / "noise_amp.raw")
+    assert vectors["frequency"][0] == pytest.approx(1e3)
+    assert vectors["frequency"][-1] == pytest.approx(1e9)
+    assert vectors["onoise_spectrum"].size == 31
+    assert vectors["onoise_rin"][0] > 0
+
+
+def test_rejects_truncated_raw(tmp_path):
+    data = (CASES / "noise_amp.raw").read_bytes()
+    (tmp_path / "cut.raw").write_bytes(data[:-100])
+    with pytest.raises(MeasureError):
+        read_raw(tmp_path / "cut.raw")
+
+
+def test_rejects_garbled_raw_header(tmp_path):
+    data = (CASES / "noise_amp.raw").read_bytes()
+    (tmp_path / "bad.raw").write_bytes(data.replace(b"No. Points: 31", b"No. Points: xx"))
+    with pytest.raises(MeasureError):
+        read_raw(tmp_path / "bad.raw")
+
+
+def test_rejects_text_as_raw():
+    with pytest.raises(MeasureError):
+        read_raw(CASES / "ac_two_vectors.txt")
