@@ -88,8 +88,7 @@ foreach k 1 2 3 4
   alter vx{$k}p ac = 1
   alter vx{$k}n ac = 1
   ac dec 40 1meg 10g
-  let vb1 = (v(s{$k}p)+v(s{$k}n))/2
-  let iv1 = -(i(vx{$k}p)+i(vx{$k}n))/2
+  let vsense = (v(s{$k}p)+v(s{$k}n))/2
   alter vx{$k}p ac = 0
   alter vx{$k}n ac = 0
 
@@ -97,12 +96,14 @@ foreach k 1 2 3 4
   alter ix{$k}p ac = 1
   alter ix{$k}n ac = 1
   ac dec 40 1meg 10g
-  let vb2 = (v(s{$k}p)+v(s{$k}n))/2
+  let iprobe = (i(vx{$k}p)+i(vx{$k}n))/2
   alter ix{$k}p ac = 0
   alter ix{$k}n ac = 0
 
 * return ratio and its crossover
-  let t = 1/(ac1.vb1+vb2*ac1.iv1/ac1.vb1)-1
+* Middlebrook's (Tv*Ti-1)/(Tv+Ti+2), with Tv = 1/vsense-1 and Ti = iprobe/(1-iprobe),
+* stays exact when the node pair couples back into the sense inputs.
+  let t = (iprobe-ac1.vsense)/(1+ac1.vsense-iprobe)
   let tm = db(t)
   let tp = 180/pi*cph(t)
   let above = mean(tm gt 0)*length(tm)
@@ -112,7 +113,6 @@ foreach k 1 2 3 4
       if tm[above] <= 0
         let x = tm[above-1]/(tm[above-1]-tm[above])
         let pm = 180+tp[above-1]+x*(tp[above]-tp[above-1])
-        let t0 = tm[0]
         set pmv = "$&pm"
         echo "pm_node{$k}_deg = $pmv"
         set ok = 1

@@ -80,18 +80,31 @@ def locked():
     emit("master_dc_mv", 1e3 * abs(master))
 
 
-def band_from_sweep(fb_values, corners):
-    """Forward-bias band that maps to 40 MHz within 6 %, from forced-vctrl AC runs."""
+def band_from_sweep(fb_values, corners, merge=1e-3):
+    """Forward-bias band that maps to 40 MHz within 6 %, from forced-vctrl AC runs.
+
+    The sweep covers the whole well range, so an edge that lies beyond it is
+    open (infinite), and None means that no forward bias reaches the band.
+    Points closer than `merge` in forward bias are taken as one.
+    """
     fb = np.asarray(fb_values, dtype=float)
     f = np.asarray(corners, dtype=float)
+    if fb.size < 2 or fb.shape != f.shape or not np.all(np.isfinite(fb)) or not np.all(np.isfinite(f)):
+        raise MeasureError("need at least two finite bias and corner pairs")
     order = np.argsort(fb)
     fb, f = fb[order], f[order]
+    keep = np.concatenate(([True], np.diff(fb) > merge))
+    fb, f = fb[keep], f[keep]
+    if fb.size < 2:
+        raise MeasureError("the sweep moved the forward bias by less than 1 mV")
     if np.any(np.diff(f) <= 0):
         raise MeasureError("corner does not rise with forward bias over the sweep")
     low, high = TARGET_HZ * (1 - BAND), TARGET_HZ * (1 + BAND)
-    if f[0] > low or f[-1] < high:
-        raise MeasureError("forced sweep does not span the lock band")
-    return float(np.interp(low, f, fb)), float(np.interp(high, f, fb))
+    if f[-1] < low or f[0] > high:
+        return None
+    fb_low = float(np.interp(low, f, fb)) if f[0] < low else -np.inf
+    fb_high = float(np.interp(high, f, fb)) if f[-1] > high else np.inf
+    return fb_low, fb_high
 
 
 def main():
@@ -105,14 +118,15 @@ def main():
 
     # release vctrl from each end of the well range
     control += chain.well_ends()
-    control += chain.acquire("acquire_fb400.txt", "$&vc_clamp")
+    control += chain.acquire("acquire_fb400.txt", "$vc_clamp_value")
     control += chain.acquire("acquire_fb0.txt", f"{chain.VREG}")
 
-    # forced sweep around the locked vctrl for the lock band
-    offsets = [-0.12, -0.08, -0.04, 0.0, 0.04, 0.08, 0.12]
-    for k, offset in enumerate(offsets):
+    # forced sweep over the whole well range for the lock band
+    points = 9
+    for k in range(points):
         table = f"band_{k}.txt"
-        control += [f"let vset = vlock + ({offset})", "alter vforce dc=$&vset", "alter rforce = 1",
+        control += [f"let vset = $vc_clamp_value + {k} * ({chain.VREG} - $vc_clamp_value) / {points - 1}",
+                    "alter vforce dc=$&vset", "alter rforce = 1",
                     "op", f"let fbset = {chain.WELL_BIAS}", f'echo "band_fb_{k} = $&fbset"']
         control += chain.shaper_ac(table)
     figures, text = run(chain.deck(env, control), folder, "main")
@@ -121,24 +135,29 @@ def main():
 
     # lock band from the forced sweep
     fbs, corners = [], []
-    for k in range(len(offsets)):
+    for k in range(points):
         freq, h = read_complex(folder / f"band_{k}.txt")
         fbs.append(figures[f"band_fb_{k}"])
         corners.append(f3db(freq, h))
-    low, high = band_from_sweep(fbs, corners)
-    emit("band_low_mv", 1e3 * low)
-    emit("band_high_mv", 1e3 * high)
+        emit(f"band_{k}_fb_mv", 1e3 * fbs[-1])
+        emit(f"band_{k}_f3db_mhz", corners[-1] / 1e6)
+    band = band_from_sweep(fbs, corners)
 
     # lock, ripple, offset, power and pulse from the preset run
     t, (fb, vdiff, isup) = read_wrdata(wave, 3)
     t_pulse = 21e-6
-    emit("lock_us", 1e6 * lock_time(t, fb, low, high, chain.T_ENABLE))
+    window = chain.T_LOCK - chain.T_ENABLE
+    if band is None:
+        print("no forward bias of the well range reaches the lock band", flush=True)
+        emit("lock_us", 1e6 * window)
+    else:
+        emit("lock_us", 1e6 * lock_time(t, fb, *band, chain.T_ENABLE))
     quiet = (t >= 18e-6) & (t < t_pulse)
     emit("well_ripple_mv", 1e3 * float(np.ptp(fb[quiet])))
     emit("out_offset_mv", 1e3 * float(np.mean(vdiff[quiet])))
     emit("power_mw", 1e3 * float(env_vdd(env) * np.mean(isup[quiet])))
-    window = t >= 20e-6
-    amplitude, peaking = pulse_peak(t[window], vdiff[window], t_pulse)
+    late = t >= 20e-6
+    amplitude, peaking = pulse_peak(t[late], vdiff[late], t_pulse)
     emit("peak_mv", 1e3 * amplitude)
     emit("peaking_ns", 1e9 * peaking)
 
@@ -149,7 +168,10 @@ def main():
         runs[name] = (t_run, fb_run)
         emit(f"start_{name}_mv", 1e3 * float(fb_run[0]))
         emit(f"final_{name}_mv", 1e3 * float(fb_run[-1]))
-    emit("acquire_us", 1e6 * acquire_time(runs, low, high, chain.T_ENABLE, fbs, corners))
+    if band is None:
+        emit("acquire_us", 1e6 * window)
+    else:
+        emit("acquire_us", 1e6 * acquire_time(runs, *band, chain.T_ENABLE, fbs, corners))
 
 
 def env_vdd(env):

@@ -12,7 +12,7 @@ VREG = 1.25
 REFERENCE_HZ = 5e6
 
 # probes of the master integrator and the shaper input
-MASTER_IN = "v(frefp, frefn)"
+MASTER_IN = "v(xdut.xtuning.mip, xdut.xtuning.min)"
 MASTER_OUT = "v(xdut.xtuning.mastp, xdut.xtuning.mastn)"
 MASTER_OUT_DC = "v(xdut.xtuning.mastp) - v(xdut.xtuning.mastn)"
 SHAPER_IN = "v(xdut.csa_out, xdut.dummy_lp)"
@@ -155,6 +155,7 @@ def lock(temp, t_stop=T_LOCK, step="2n"):
         "meas tran vlock avg v(vctrl) from=" + f"{t_stop - 1e-6:g} to={t_stop:g}",
         "meas tran fb_end avg vfb from=" + f"{t_stop - 1e-6:g} to={t_stop:g}",
         'echo "vctrl_locked = $&vlock"',
+        'set vlock_value = "$&vlock"',
         'echo "well_fb_v = $&fb_end"',
     ]
 
@@ -173,6 +174,7 @@ def well_ends():
         "meas dc vc_clamp when fbsweep=0.4 fall=1",
         "alter rforce = 1e12",
         'echo "vctrl_fb400 = $&vc_clamp"',
+        'set vc_clamp_value = "$&vc_clamp"',
     ]
 
 
@@ -188,9 +190,12 @@ def acquire(name, vctrl_expr, t_stop=T_LOCK, step="2n"):
     ]
 
 
-def force(value_expr="vlock"):
-    """Control lines that hold vctrl at a value for the AC and noise phases."""
-    return [f"alter vforce dc=$&{value_expr}", "alter rforce = 1", "op"]
+def force(value="$vlock_value"):
+    """Control lines that hold vctrl at a value for the AC and noise phases.
+
+    The locked value is kept in a variable, since later analyses start new plots.
+    """
+    return [f"alter vforce dc={value}", "alter rforce = 1", "op"]
 
 
 def shaper_ac(table):

@@ -195,8 +195,8 @@ def acquire_time(runs, low, high, t_enable, fb_points, corners, settle=1e-6, spr
     """Later lock time of runs released from different starts.
 
     runs maps a name to (time, forward bias). The whole window is returned when
-    any run ends outside the band, or when the final corners, taken over the
-    last `settle` seconds, differ by more than `spread`.
+    any run ends outside the band or beyond the sweep, or when the final
+    corners, taken over the last `settle` seconds, differ by more than `spread`.
     """
     if len(runs) < 2:
         raise MeasureError("acquisition needs runs from at least two starts")
@@ -210,6 +210,9 @@ def acquire_time(runs, low, high, t_enable, fb_points, corners, settle=1e-6, spr
         finals[name] = float(np.mean(fb[tail]))
     window = max(windows.values())
     if any(times[n] >= windows[n] for n in runs):
+        return window
+    if any(fb < np.min(fb_points) or fb > np.max(fb_points) for fb in finals.values()):
+        # a final beyond the forced sweep has no corner to compare
         return window
     final_corners = [corner_at(fb, fb_points, corners) for fb in finals.values()]
     if max(final_corners) > (1 + spread) * min(final_corners):

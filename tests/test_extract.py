@@ -255,3 +255,8 @@ def test_acquire_refuses_one_run_and_garbage():
     with pytest.raises(MeasureError):
         acquire_time({"low": (t, fb), "high": released(0.4, 0.2, 1e-6)}, 0.17, 0.23, 1e-6,
                      FB_SWEEP, F_SWEEP)
+
+
+def test_acquire_final_beyond_sweep_is_whole_window():
+    runs = {"low": released(0.0, 0.2, 1e-6), "high": released(0.4, 0.35, 1e-6)}
+    assert acquire_time(runs, 0.17, np.inf, 1e-6, FB_SWEEP, F_SWEEP) == pytest.approx(24e-6)

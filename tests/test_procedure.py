@@ -57,9 +57,28 @@ def test_band_known_answer_either_order():
     assert band_from_sweep(fb[::-1], f[::-1]) == pytest.approx((low, high))
 
 
-def test_band_refuses_short_sweep():
+def test_band_open_edges_inside_sweep():
+    assert band_from_sweep([0.1, 0.2, 0.3], [39e6, 40e6, 41e6]) == (-np.inf, np.inf)
+    low, high = band_from_sweep([0.1, 0.2, 0.3], [39e6, 42e6, 45e6])
+    assert low == -np.inf
+    assert high == pytest.approx(0.1 + 0.1 * 3.4 / 3)
+
+
+def test_band_unreachable_is_none():
+    assert band_from_sweep([0.0, 0.2, 0.4], [43e6, 45e6, 47e6]) is None
+    assert band_from_sweep([0.0, 0.2, 0.4], [31e6, 33e6, 35e6]) is None
+
+
+def test_band_merges_points_at_the_rail():
+    low, high = band_from_sweep([0.0, 0.0002, 0.1, 0.2], [36e6, 35.9e6, 40e6, 44e6])
+    assert low == pytest.approx(0.1 * 1.6 / 4)
+
+
+def test_band_refuses_garbage():
     with pytest.raises(MeasureError):
-        band_from_sweep([0.1, 0.2, 0.3], [39e6, 40e6, 41e6])
+        band_from_sweep([0.1], [40e6])
+    with pytest.raises(MeasureError):
+        band_from_sweep([0.1, 0.2], [40e6, np.nan])
 
 
 def test_band_refuses_falling_corner():
