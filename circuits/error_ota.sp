@@ -1,19 +1,39 @@
 * error OTA
-.subckt error_ota inp inn out pbias nbias vreg vss
+.subckt error_ota inp inn out en pbias nbias vreg vss
 
 * input pair
 xin1 left inp tail vss sg13_lv_nmos w=4u l=2u          $ 8 um2 keeps offset near 1.5 mV, about 0.3 % of lock
 xin2 right inn tail vss sg13_lv_nmos w=4u l=2u         $ same as xin1
-xtail tail nbias vss vss sg13_lv_nmos w=0.4u l=1u      $ 1 uA tail, weak inversion pair
+xtail tail nbias tailoff vss sg13_lv_nmos w=0.4u l=1u  $ 1 uA tail, weak inversion pair
 
-* load mirrors
-xloadl left left vreg vreg sg13_lv_pmos w=2u l=2u      $ diode, long for mirror matching
-xloadr right right vreg vreg sg13_lv_pmos w=2u l=2u    $ same as xloadl
-xoutp out left vreg vreg sg13_lv_pmos w=1u l=2u       $ half ratio sets Gm near 7 uS and 0.5 uA slew
-xmirp mirror right vreg vreg sg13_lv_pmos w=1u l=2u     $ same as xoutp
-xmirn mirror mirror vss vss sg13_lv_nmos w=1u l=2u     $ diode of the output sink
-xoutn out mirror vss vss sg13_lv_nmos w=1u l=2u        $ same as xmirn
+* enable switch
+* The tail is cut while en is low. The OTA's 0.5 uA otherwise moved the preset by
+* about 12 mV of forward bias through the preset's 50 kOhm before enable.
+xtailswitch tailoff en vss vss sg13_lv_nmos w=1u l=0.13u
+
+* cascoded load mirrors
+* Every mirror is a low-voltage cascode with its diode taken at the cascode drain, so
+* each output device sees its diode's drain voltage. The plain mirrors gave a DC gain
+* of about 40, which left several mV of offset that followed vctrl across the corners.
+xloadl lsrc left vreg vreg sg13_lv_pmos w=2u l=2u      $ long for mirror matching
+xcasl left pcas lsrc vreg sg13_lv_pmos w=4u l=1u
+xloadr rsrc right vreg vreg sg13_lv_pmos w=2u l=2u     $ same as xloadl
+xcasr right pcas rsrc vreg sg13_lv_pmos w=4u l=1u
+xoutp posrc left vreg vreg sg13_lv_pmos w=1u l=2u      $ half ratio sets Gm near 7 uS and 0.5 uA slew
+xcasop out pcas posrc vreg sg13_lv_pmos w=2u l=1u
+xmirp pmsrc right vreg vreg sg13_lv_pmos w=1u l=2u     $ same as xoutp
+xcasmp mirror pcas pmsrc vreg sg13_lv_pmos w=2u l=1u
+xmirn nmsrc mirror vss vss sg13_lv_nmos w=0.3u l=8u    $ narrow and long, its Vgs leaves room for the cascode at ff
+xcasmn mirror ncas nmsrc vss sg13_lv_nmos w=4u l=1u  $ wide, low Vgs
+xoutn nosrc mirror vss vss sg13_lv_nmos w=0.3u l=8u    $ same as xmirn
+xcason out ncas nosrc vss sg13_lv_nmos w=4u l=1u     $ same as xcasmn
+
+* cascode gate bias
+xpcasdiode pcas pcas vreg vreg sg13_lv_pmos w=1u l=2u   $ puts pcas near 0.69 V
+xpcassink pcas nbias vss vss sg13_lv_nmos w=0.4u l=1u     $ 1 uA
+xncasdiode ncas ncas vss vss sg13_lv_nmos w=0.4u l=6u     $ long diode puts ncas near 0.44 V
+xncassource ncas pbias vreg vreg sg13_lv_pmos w=0.4u l=1u $ 0.5 uA
 
 * loop capacitor
-xloop out vss cap_cmim w=58u l=58u                     $ 5 pF sets the loop time constant near 3 us
+xloop out vss cap_cmim w=32u l=32u                     $ 1.5 pF sets the loop time constant near 2 us at tt
 .ends error_ota

@@ -12,5 +12,5 @@ xsq1 out gate1 vss vss sg13_lv_nmos w=4u l=10u         $ 40 um2 holds Vt mismatc
 xsq2 out gate2 vss vss sg13_lv_nmos w=4u l=10u         $ same as xsq1
 
 * load
-xload vreg out vss rppd w=2u l=384u                    $ 50 kOhm, wide for 0.1 % matching
+xload vreg out vss rppd w=2u l=614u                    $ 80 kOhm drops the output near 0.75 V, where the error OTA's pair stays saturated
 .ends squarer

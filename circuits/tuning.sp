@@ -1,9 +1,21 @@
 * tuning loop
 .subckt tuning frefp frefn en vctrl vwell t4 t3 t2 t1 t0 pbias nbias vreg vss
 
+* reference coupling
+xcoupp frefp mip cap_cmim w=26u l=26u                   $ 1 pF, about 20 times the master and buffer gate load
+xcoupn frefn min cap_cmim w=26u l=26u                   $ same as xcoupp
+
+* master input bias
+* A self-biased unit sits at the unit's trip point on the tuned well, which the CMFB
+* also holds on every shaper node, so the master's gm is taken where the shaper works.
+xtrip cmref cmref cmref cmref vreg vwell vss gm_unit
+xbiasp cmref mip vss rhigh w=0.5u l=340u                $ 1 MOhm puts the coupling corner near 0.15 MHz
+xbiasn cmref min vss rhigh w=0.5u l=340u                $ same as xbiasp
+xcmdecap cmref vss cap_cmim w=26u l=26u                 $ 1 pF keeps the replica quiet
+
 * master and amplitude buffers
-xmaster frefp frefn mastp mastn t4 t3 t2 t1 t0 vreg vwell vss master_int
-xbufin frefp frefn bufinp bufinn pbias nbias vreg vss sq_buffer
+xmaster mip min mastp mastn t4 t3 t2 t1 t0 vreg vwell vss master_int
+xbufin mip min bufinp bufinn pbias nbias vreg vss sq_buffer
 xbufout mastp mastn bufoutp bufoutn pbias nbias vreg vss sq_buffer
 
 * squarers and ripple filters
@@ -13,6 +25,10 @@ xlfin sqin filin vss loop_filter
 xlfout sqout filout vss loop_filter
 
 * error integrator and well drive
-xota filin filout vctrl pbias nbias vreg vss error_ota
+xota filin filout vctrl en pbias nbias vreg vss error_ota
 xwell vctrl en vwell pbias nbias vreg vss well_bias
+
+* estimated wire loads
+xwmip mip vss cparasitic c=5f
+xwmin min vss cparasitic c=5f
 .ends tuning

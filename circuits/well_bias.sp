@@ -7,7 +7,7 @@ xsource vwell pbias vreg vreg sg13_lv_pmos w=4u l=1u      $ one pbias unit, 5 uA
 xdecap vwell vreg cap_cmim w=36u l=36u                    $ 2 pF ties the well to the rail at high frequency
 
 * reference divider
-xdivtop vreg hold vss rhigh w=0.5u l=5.7u                 $ hold tap sits 0.2 V below the rail once the replica loads it
+xdivtop vreg hold vss rhigh w=0.5u l=5.9u                 $ hold tap sits 0.2 V below the rail once the replica loads it
 xdivmid hold clampref vss rhigh w=0.5u l=12.2u            $ clamp tap, 0.53 V below the rail
 xdivbot clampref vss vss rhigh w=0.5u l=24u               $ 125 kOhm in all, 10 uA
 
