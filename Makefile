@@ -5,7 +5,7 @@ CORNER ?= tt
 BENCH ?= main
 PYTHON ?= python3
 
-.PHONY: all sim check test signoff plots clean
+.PHONY: all sim check test signoff plots records clean
 
 # whole chain at one corner: trim, lock, 12 fC pulse
 all:
@@ -28,3 +28,9 @@ plots:
 
 clean:
 	rm -rf build
+
+# recorded locked runs at tt: master offset, reference DC at both ends
+records:
+	LOCKED_MASTER_OFFSET=5e-3 signoff sim $(CONFIG) locked --corner tt --samples 0 --out build/records/offset
+	LOCKED_REFERENCE_DC=0.45 signoff sim $(CONFIG) locked --corner tt --samples 0 --out build/records/ref045
+	LOCKED_REFERENCE_DC=0.8 signoff sim $(CONFIG) locked --corner tt --samples 0 --out build/records/ref080

@@ -18,14 +18,15 @@ xpc amp vpc sp sp sg13_lv_pmos w=80u l=0.2u ng=16
 xnc amp vnc sn vss sg13_lv_nmos w=32u l=0.3u ng=16
 xn sn in vss vss sg13_lv_nmos w=2.8u l=0.5u ng=8
 xcc in pg cap_cmim w=28u l=28u
-xrg pb vss pg vreg sg13_hv_pmos w=0.3u l=6u
-xrf pr vss pb vreg sg13_hv_pmos w=0.3u l=6u
-xcpb pb vreg cap_cmim w=14u l=14u
-xcf in out cap_cmim w=5.3u l=5.3u
-xres out rg in vss sg13_lv_nmos w=0.15u l=21u
-xca out rg cap_cmim w=9.5u l=9.5u
-xcb rg vss cap_cmim w=6.5u l=6.5u
-xrb rg vss vreg vreg sg13_lv_pmos w=0.15u l=30u
+xrg pr vss pg vreg sg13_hv_pmos w=0.3u l=6u
+xsb pg sd pr vreg sg13_lv_pmos w=0.3u l=0.5u
+xsd sd vt vreg vreg sg13_lv_pmos w=0.15u l=30u
+xcsd sd vss cap_cmim w=14u l=14u
+xcf in out cap_cmim w=5.6u l=5.6u
+xres out rg in out sg13_lv_pmos w=0.15u l=4.5u
+xca out rg cap_cmim w=8u l=8u
+xcb rg vss cap_cmim w=8u l=8u
+xrb rg vt vss vss sg13_lv_nmos w=0.15u l=30u
 .ends
 
 * rails, trim point well and shaper output level

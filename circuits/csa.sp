@@ -31,28 +31,33 @@ xn sn in vss vss sg13_lv_nmos w=2.8u l=0.5u ng=8 ; sixteen replica halves, about
 
 * split gate
 * The bias resistor's noise current reaches the input through xcc like a second
-* reset, and the replica's flicker noise rides on pr, so the gate is fed through
-* two thick-oxide PMOS near threshold (about 15 MOhm each, no gate tunnelling
-* noise) with a MIM at their junction. The large coupling capacitor divides the
-* gate's noise current down before it reaches the input.
+* reset, so the gate is fed through a thick-oxide PMOS near threshold (about
+* 15 MOhm, no gate tunnelling noise), and the large coupling capacitor divides
+* that current down before it reaches the input. A longer bias PMOS leaves the
+* gate nearly floating at slow_cold, where leakage then lowers the rest level.
 xcc in pg cap_cmim w=28u l=28u ; twenty times the gate capacitance of xp
-xrg pb vss pg vreg sg13_hv_pmos w=0.3u l=6u
-xrf pr vss pb vreg sg13_hv_pmos w=0.3u l=6u
-xcpb pb vreg cap_cmim w=14u l=14u ; filters pr above 40 kHz
+xrg pr vss pg vreg sg13_hv_pmos w=0.3u l=6u
+
+* split gate start-up
+* The input moves by tens of millivolts as the loop settles after power-up, and
+* xcc carries that to the gate, which the bias PMOS alone takes about 20 us to
+* recover. A switch therefore ties the gate to pr until sd has charged, a few
+* microseconds after the rail has settled, and then sits 0.4 V beyond cut-off.
+xsb pg sd pr vreg sg13_lv_pmos w=0.3u l=0.5u
+xsd sd vt vreg vreg sg13_lv_pmos w=0.15u l=30u ; about 20 nA in moderate inversion
+xcsd sd vss cap_cmim w=14u l=14u
 
 * feedback capacitor
-xcf in out cap_cmim w=5.3u l=5.3u ; 43 fF, the reset channel and parasitics add about 5 fF
+xcf in out cap_cmim w=5.6u l=5.6u ; 48 fF, sized for a 210 mV step at 12 fC
 
 * continuous reset
-* The kit's thin-oxide PMOS model carries 1.85 times the thermal channel noise of
-* the NMOS, which put the reset 30 % above sqrt(kT Cf), so the reset is an NMOS.
-* Its gate follows about 0.65 of the output step through a MIM divider, which
-* makes up for the half step at mid channel plus the body effect, so the decay
-* time constant moves by less than 5 % from 1 to 12 fC. A long PMOS holds the
-* divider at vreg for DC, which leaves the NMOS in moderate inversion at the
-* 0.58 V rest level.
-xres out rg in vss sg13_lv_nmos w=0.15u l=21u ; about 1 MOhm at rest
-xca out rg cap_cmim w=9.5u l=9.5u
-xcb rg vss cap_cmim w=6.5u l=6.5u
-xrb rg vss vreg vreg sg13_lv_pmos w=0.15u l=30u ; about 3 MOhm, holds the divider at vreg for DC
+* The gate follows half of the output step through a MIM divider and rests at vss
+* through a long NMOS, which keeps the decay time constant within 5 % from 1 to
+* 12 fC. A thick-oxide PMOS would be quieter, but with only the 0.6 V rest level
+* as gate drive it sits at threshold, and its decay ran from 10 ns at fast_hot to
+* 200 ns at slow_cold.
+xres out rg in out sg13_lv_pmos w=0.15u l=4.5u ; about 1 MOhm at rest, bulk on the output keeps Vt fixed
+xca out rg cap_cmim w=8u l=8u
+xcb rg vss cap_cmim w=8u l=8u
+xrb rg vt vss vss sg13_lv_nmos w=0.15u l=30u ; about 2 MOhm, holds the divider at vss for DC
 .ends

@@ -34,7 +34,7 @@ xnx2 outp outn vss vss sg13_lv_nmos w=0.36u l=8u        $ same as xnx1
 xpx2 outp outn vreg vwell sg13_lv_pmos w=0.72u l=8u     $ same as xpx1
 
 * trim bank, scaled by the stack's gm shortfall
-xbank outp outn t4 t3 t2 t1 t0 vreg vss cap_bank scale=0.948 base=400
+xbank outp outn t4 t3 t2 t1 t0 vreg vss cap_bank scale=0.836 base=353
 
 * next-stage replica
 xnext outp outn nextp nextn vreg vwell vss gm_unit

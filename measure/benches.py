@@ -185,7 +185,7 @@ def enc():
     charge = 1e-15
     control = chain.trim_search() + chain.lock(env["SIGNOFF_TEMP"]) + chain.force() + [
         "noise v(outp,outn) idet dec 20 1k 2g 1",
-        "setplot noise1",
+        "setplot previous",
         "set filetype=binary",
         f"write {noise.name}",
         f"alter @idet[pulse] = [ 0 {charge / 2e-9:g} 100n 0.2n 0.2n 1.8n 1 ]",
@@ -196,7 +196,7 @@ def enc():
     figures, text = run(chain.deck(env, control), folder, "enc")
     check_temperatures(text, env["SIGNOFF_TEMP"])
     chain.check_trim(figures)
-    vectors = read_raw(noise)
+    vectors = read_raw(noise, "Noise Spectral Density Curves")
     shares, rms = noise_shares(vectors["frequency"], vectors)
     t, (vdiff,) = read_wrdata(pulse, 1)
     amplitude, _ = pulse_peak(t, vdiff, 100e-9)

@@ -40,10 +40,11 @@ def read_complex(path):
     return x, re + 1j * im
 
 
-def read_raw(path):
+def read_raw(path, plotname=None):
     """Read the real vectors of an ngspice binary rawfile of one plot.
 
     Returns a dict of name to array, the scale (frequency or time) included.
+    With plotname given, a file of another plot is refused.
     """
     try:
         data = open(path, "rb").read()
@@ -69,6 +70,8 @@ def read_raw(path):
             continue
         key, _, value = line.partition(":")
         fields[key.strip().lower()] = value.strip()
+    if plotname is not None and fields.get("plotname") != plotname:
+        raise MeasureError(f"{path} holds plot {fields.get('plotname')!r}, not {plotname!r}")
     if "complex" in fields.get("flags", ""):
         raise MeasureError(f"{path}: complex plots are not read here")
     try:

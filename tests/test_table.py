@@ -51,3 +51,9 @@ def test_rejects_garbled_raw_header(tmp_path):
 def test_rejects_text_as_raw():
     with pytest.raises(MeasureError):
         read_raw(CASES / "ac_two_vectors.txt")
+
+
+def test_rejects_other_plot():
+    with pytest.raises(MeasureError):
+        read_raw(CASES / "noise_amp.raw", "Integrated Noise")
+    assert "onoise_spectrum" in read_raw(CASES / "noise_amp.raw", "Noise Spectral Density Curves")

@@ -14,3 +14,22 @@ Each entry gives what failed, its cause and the fix.
 | cap_bank | With the bank centred on code 15, fast_hot reached only 41 MHz at code 31 at 27 C. | The gm/C spread over process uses almost the whole 2.5:1 span. | Two LSB of fixed capacitance were added per node, so tt now trims to code 13. fast_hot still needs code 31, which is open. |
 | cmfb | Weakening both inner diodes of the CMFB inverter (L = 1 um) cut the phase margin to 38 deg at fast_hot. | The second diode added a low-frequency pole inside the common-mode loop. | Only the sense diode is weakened. The worst node now has 69 deg at fast_hot (`cmfb_loop`). |
 | shaper benches | A `meas` result printed as a `name = value` line, which sign-off reads as a figure, and its value was lost after the next analysis. | ngspice prints every `meas` result, and each analysis starts a new plot. | The benches interpolate vectors and echo only the figures. |
+| regulator | After a 10 us supply ramp the rail overshot to 1.80 V at tt. | The pass gate starts at 0 V, and the 2.5 uA first stage slews the 20 pF Miller capacitor at only 0.13 V/us, slower than vdda rises. | A comparator clamp trips about 40 mV above vref and pulls the gate up. The rail now peaks at 1.315 V and is within 2 % 1.27 us after the ramp. |
+| regulator | With the first clamp the rail fell to 0.60 V after a 1.5 to 0.1 mA load step at tt. | The clamp's unlimited pull-up drove the pass gate to vdda. | The clamp mirrors only its excess above 3 uA, times eight, so it pulls at most 16 uA. The rail now ends at 1.264 V. |
+| regulator | Rail noise was 35 uV rms over 0.4 to 40 MHz at tt. | A 1 kOhm nulling resistor put its own noise straight onto the rail, and a 5 uA first stage drove only 10 pF of Miller capacitance. | The resistor was removed, which keeps the phase margin near 90 deg, the Miller capacitor went to 20 pF and the first stage to a 2.5 uA long-channel pair. The rail now carries 12.8 uV rms. |
+| regulator | A separate gain stage ahead of the pass gate made the loop unstable at 0.1 mA. | It adds a third pole below the output pole of the light load. | The pass device is the Miller second stage of the error amplifier. |
+| bias | The nbias unit carried 5.9 uA instead of 5 uA at tt. | Channel-length modulation of HV mirrors at L = 2 um, with drains 1.2 V apart. | HV mirrors at L = 4 um. The unit now carries 4.94 uA. |
+| csa | With 0.15 um input fingers the trip-point self-bias left the input NMOS in triode at fast_hot. | Narrow-width threshold shift. | 0.35 um fingers at L = 0.5 um. |
+| csa | The NMOS cascode went into triode at fast_hot. | Its gate was tied to the replica PMOS gate. | Its gate is taken from a tap on the replica's resistor string. |
+| csa | With its gate at vss the PMOS reset changed its decay time constant by -15 % from 1 to 12 fC. | The reset runs in weak inversion near the 0.58 V rest level, so it discharges at nearly constant current. | Its gate follows half of the output step through a MIM divider. The change is now -0.8 to -4.2 % (`csa_loop`). |
+| csa | A complementary NMOS and PMOS reset was linear, but the step rose over 10 ns and overshot Q/Cf by 10 %. | The 57 um NMOS channel's distributed capacitance. | Dropped in favour of the PMOS reset with a following gate. |
+| csa | The loop crossed over at 40 MHz with a shallow slope. | The cascode gates were not decoupled. | MIM decoupling on both cascode gates. The margin is now 91 to 96 deg. |
+| csa | The split-gate bias resistor added 164 e- as a 1 MOhm thin-oxide PMOS and 140 e- at 11 MOhm. | Its noise current reaches the input through the coupling capacitor like a second reset, and the thin-oxide device adds gate tunnelling noise. | A thick-oxide PMOS of about 15 MOhm. It still adds 72 e- at tt and 116 e- at fast_hot, which is open. |
+| csa_loop, cmfb_loop benches | The return ratio `1/(vb1 + vb2 iv1/vb1) - 1` was off by up to 42 dB on a test loop with a finite impedance across the probe, and read 279 deg of margin on a loop with 16 deg. | It takes the probe current from the voltage run, which holds only when nothing couples back into the sense side. | Both benches use Middlebrook's double-injection form. The shaper's and the CSA's figures moved by at most 0.2 deg. |
+| error_ota | The master locked 3.2 % high. | Plain mirrors gave a DC gain near 40, so the input offset followed vctrl (1.3 mV at 0.3 V, 6.7 mV at 0.5 V). | Low-voltage cascode mirrors. The offset is now at most 0.6 mV from 0.3 to 1.0 V at tt, ss and ff. |
+| error_ota | The input pair sat in triode. | The squarer outputs rested at 0.93 to 1.01 V. | The squarer load went from 50 to 80 kOhm, which puts the outputs near 0.75 V. |
+| error_ota | From the 0 V end of the well range the loop had reached only 175 mV of its 191 mV at 25 us. | A 5 pF loop capacitor gave a loop time constant near 6 us. | 1.5 pF. The loop now acquires from both ends within 12.4 us at tt (`tuning_loop`). |
+| well_bias | Before enable the preset sat at 188 mV instead of 200 mV. | The error OTA's output current flowed through the preset's 50 kOhm. | The OTA's tail is cut while en is low, and the divider top went from 5.7 to 5.9 um. The preset is now 198.9 mV at tt, 186.5 at ss and 209.0 at ff (27 C). |
+| master_int | After the reference was coupled through MIM onto the trip-point bias, tt trimmed to code 9 and the loop locked the shaper at 45.4 MHz (`locked`, tt). | The master's gm falls 3.3 % from 0.625 V to the trip point, and its stack already gave less than an eighth of the unit, so at code 13 it gave 4.49 MHz against 5 MHz. | The master's bank went from base 400 fF and scale 0.948 to base 353 fF and scale 0.836, so tt trims to code 13 again. The stack's spread across process is still open. |
+| main bench | The lock band phase stopped with an invalid `vlock`. | A `meas` result lives in its analysis's plot, and the acquisition transients had started new plots. | The locked vctrl is kept in a control-language variable. |
+| main bench | At a locked corner of 45 MHz the bench stopped with "forced sweep does not span the lock band" and printed no power or pulse. | The sweep covered only 0.12 V of vctrl around the locked value. | The sweep now covers the whole well range, an edge beyond it is open, and a band that no forward bias reaches gives the whole window. |
