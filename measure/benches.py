@@ -184,7 +184,7 @@ def enc():
     pulse = folder / "pulse.txt"
     charge = 1e-15
     control = chain.trim_search() + chain.lock(env["SIGNOFF_TEMP"]) + chain.force() + [
-        "noise v(outp,outn) idet dec 20 1k 2g 1",
+        "noise v(outp,outn) idet dec 20 1k 2.5g 1",
         "setplot previous",
         "set filetype=binary",
         f"write {noise.name}",

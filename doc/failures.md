@@ -33,3 +33,8 @@ Each entry gives what failed, its cause and the fix.
 | master_int | After the reference was coupled through MIM onto the trip-point bias, tt trimmed to code 9 and the loop locked the shaper at 45.4 MHz (`locked`, tt). | The master's gm falls 3.3 % from 0.625 V to the trip point, and its stack already gave less than an eighth of the unit, so at code 13 it gave 4.49 MHz against 5 MHz. | The master's bank went from base 400 fF and scale 0.948 to base 353 fF and scale 0.836, so tt trims to code 13 again. The stack's spread across process is still open. |
 | main bench | The lock band phase stopped with an invalid `vlock`. | A `meas` result lives in its analysis's plot, and the acquisition transients had started new plots. | The locked vctrl is kept in a control-language variable. |
 | main bench | At a locked corner of 45 MHz the bench stopped with "forced sweep does not span the lock band" and printed no power or pulse. | The sweep covered only 0.12 V of vctrl around the locked value. | The sweep now covers the whole well range, an edge beyond it is open, and a band that no forward bias reaches gives the whole window. |
+| enc bench | The bench stopped with "noise sweep does not span the band". | A sweep of 20 points a decade from 1 kHz ends on a grid point, 1.995 GHz, short of 2 GHz. | The sweep runs to 2.5 GHz and the integration stops at 2 GHz. |
+| trim search | With a 5 mV source at the master's input the trim search chose code 31 and the chain locked at 28.8 MHz. | The AC analysis of the whole chip gives the rail 4.2 kOhm at 400 kHz where a transient gives 114 Ohm, and with an asymmetric operating point the differential drive reaches the rail, so the master's AC gain reads 8 at 5 MHz where a 10 mV transient reads 1.0. The anomaly needs both the CSA pair and the shaper in the deck. | Open. The record is listed in `signoff/pending`, and the mismatch samples of `locked` carry the same risk. |
+| well_bias | At slow_cold the loop stops at 321 mV of forward bias, short of the 0.4 V end, while the master needs 392 mV at code 0 (`tuning_loop`). | The clamp acts on vctrl through an NMOS Vgs that does not track the follower's PMOS Vsg at ss and cold. | Open. |
+| master_int | The locked corner is 44.2 MHz at slow_cold and 36.9 MHz at fast_hot, with the master on frequency (`locked`). | The master's 4-high stack gives a gm ratio to the unit that moves over process (R15), and its bank is rescaled at tt only. | Open. The master is rebuilt from eight of the unit's cells by construction. |
+| shaper | INL is 3.2 to 3.6 % over 1 to 12 fC (`linearity`), while the CSA alone stays within 1 %. | The shaper compresses the 213 mV single-ended step, from 16.5 mV/fC at 1 fC to 12.8 mV/fC at 12 fC. | Open. |
