@@ -68,6 +68,8 @@ Every figure below comes from the schematic, run by `signoff sim signoff/linphas
 | tuning_acquire (project) | tuning_loop.acquire_us | at most 20 us | 12.2 | 24 | 8.5 | pending |
 | model_agreement | model.agree_pct | at most 3 % | no run | no run | no run | pending, model not written |
 
+Over the 10 mismatch samples of `make check`, every sample of `locked` trims to code 31 and misses `f3db_mismatch`. The samples lock at 26.8 to 31.2 MHz at tt, 16.7 to 20.6 MHz at slow_cold and 35.6 to 39.0 MHz at fast_hot. Their trim search is misled by the AC analysis described under the records below. `master_dc_mv` reaches 112.6 mV at fast_hot (sample 8), above the 100 mV that R2 allows.
+
 The trim code and the locked well bias of `locked` are 13 and 198 mV at tt, 0 and 320 mV at slow_cold, and 31 and 70 mV at fast_hot. At slow_cold the well clamp stops the forward bias near 321 mV, short of the 0.4 V end. The master's DC output is below 0.01 mV at every corner without mismatch. The well ripple after lock is 0.75 mV at tt and the shaper's differential output before the pulse is 0.002 mV.
 
 The `enc` bench splits the output noise of `.noise` into shares, each given in electrons:
@@ -106,4 +108,4 @@ The command benches (`locked`, `main`, `enc`, `linearity`) are in `measure/bench
 
 The IP has no clocked logic. The trim code and `en` are static pins, so no logic bench or flow applies.
 
-`.ci/run` took 4 s on 8 cores in its last run here, in a fresh clone, because every chain bench stops at once on the missing blocks (a benchmark, not a timed test).
+`.ci/run` took 2957 s on 8 cores in its last run here, in a fresh clone with an empty HOME, most of it the 33 runs of `locked` (about 7 minutes each) and the three of `linearity` (about 25 minutes each). This is a benchmark, not a timed test. It ended in `SIGNOFF OPEN` with the planted case `startup_held_pair` caught.
