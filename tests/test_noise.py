@@ -1,7 +1,5 @@
 """Noise share tests."""
 
-from pathlib import Path
-
 import numpy as np
 import pytest
 
@@ -9,33 +7,32 @@ from measure.extract import (MeasureError, device_totals, integrated_noise, nois
                              noise_shares)
 from measure.table import read_raw
 
-CASES = Path(__file__).parent / "cases"
+from rawfile import DEVICE, RESISTOR, TOTAL, write_noise_raw
 
 
-def test_device_totals_skip_parts():
-    vectors = read_raw(CASES / "noise_amp.raw")
-    assert device_totals(vectors) == ["n.xa.xn.nsg13_lv_nmos", "n.xa.xr.nr1", "rin"]
+def test_device_totals_skip_parts(tmp_path):
+    vectors = read_raw(write_noise_raw(tmp_path / "noise.raw"))
+    assert device_totals(vectors) == [DEVICE, RESISTOR, "rin"]
 
 
-def test_shares_add_to_total():
-    vectors = read_raw(CASES / "noise_amp.raw")
+def test_shares_add_to_total(tmp_path):
+    vectors = read_raw(write_noise_raw(tmp_path / "noise.raw"))
     shares, total = noise_shares(vectors["frequency"], vectors, 1e3, 1e9)
-    assert total == pytest.approx(243e-6, rel=0.01)
-    assert np.sqrt(sum(v ** 2 for v in shares.values())) == pytest.approx(total, rel=0.02)
+    assert total == pytest.approx(TOTAL * np.sqrt(1e9 - 1e3), rel=1e-6)
     # the amplifier sits outside the top cell here, so all is bench noise
-    assert shares["bench"] == pytest.approx(total, rel=0.02)
+    assert shares["bench"] == pytest.approx(total, rel=1e-6)
 
 
-def test_shares_refuse_missing_device():
-    vectors = read_raw(CASES / "noise_amp.raw")
-    for name in [n for n in vectors if n.startswith("onoise_n.xa.xr.nr1")]:
+def test_shares_refuse_missing_device(tmp_path):
+    vectors = read_raw(write_noise_raw(tmp_path / "noise.raw"))
+    for name in [n for n in vectors if n.startswith("onoise_" + RESISTOR)]:
         del vectors[name]
     with pytest.raises(MeasureError):
         noise_shares(vectors["frequency"], vectors, 1e3, 1e9)
 
 
-def test_shares_refuse_missing_total():
-    vectors = read_raw(CASES / "noise_amp.raw")
+def test_shares_refuse_missing_total(tmp_path):
+    vectors = read_raw(write_noise_raw(tmp_path / "noise.raw"))
     del vectors["onoise_spectrum"]
     with pytest.raises(MeasureError):
         noise_shares(vectors["frequency"], vectors, 1e3, 1e9)

@@ -7,6 +7,8 @@ import pytest
 from measure.extract import MeasureError
 from measure.table import read_complex, read_raw, read_wrdata
 
+from rawfile import write_noise_raw
+
 CASES = Path(__file__).parent / "cases"
 
 
@@ -26,26 +28,24 @@ def test_rejects_bad_input(name):
 
 
 # binary rawfile
-def test_reads_noise_plot():
-    vectors = read_raw(CASES / "noise_amp.raw")
+def test_reads_noise_plot(tmp_path):
+    vectors = read_raw(write_noise_raw(tmp_path / "noise.raw"))
     assert vectors["frequency"][0] == pytest.approx(1e3)
     assert vectors["frequency"][-1] == pytest.approx(1e9)
     assert vectors["onoise_spectrum"].size == 31
-    assert vectors["onoise_rin"][0] > 0
+    assert vectors["onoise_rin"][0] == pytest.approx(1e-9)
 
 
 def test_rejects_truncated_raw(tmp_path):
-    data = (CASES / "noise_amp.raw").read_bytes()
+    data = write_noise_raw(tmp_path / "noise.raw").read_bytes()
     (tmp_path / "cut.raw").write_bytes(data[:-100])
     with pytest.raises(MeasureError):
         read_raw(tmp_path / "cut.raw")
 
 
 def test_rejects_garbled_raw_header(tmp_path):
-    data = (CASES / "noise_amp.raw").read_bytes()
-    (tmp_path / "bad.raw").write_bytes(data.replace(b"No. Points: 31", b"No. Points: xx"))
     with pytest.raises(MeasureError):
-        read_raw(tmp_path / "bad.raw")
+        read_raw(write_noise_raw(tmp_path / "bad.raw", points="xx"))
 
 
 def test_rejects_text_as_raw():
@@ -53,7 +53,9 @@ def test_rejects_text_as_raw():
         read_raw(CASES / "ac_two_vectors.txt")
 
 
-def test_rejects_other_plot():
+def test_rejects_other_plot(tmp_path):
+    path = write_noise_raw(tmp_path / "noise.raw", plotname="Integrated Noise")
     with pytest.raises(MeasureError):
-        read_raw(CASES / "noise_amp.raw", "Integrated Noise")
-    assert "onoise_spectrum" in read_raw(CASES / "noise_amp.raw", "Noise Spectral Density Curves")
+        read_raw(path, "Noise Spectral Density Curves")
+    path = write_noise_raw(tmp_path / "noise.raw")
+    assert "onoise_spectrum" in read_raw(path, "Noise Spectral Density Curves")
