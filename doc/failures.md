@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry gives what failed, its cause and the fix.
+Each entry gives what failed, its cause and the fix. Every figure comes from the schematic, from the bench that the entry names, run with `signoff sim signoff/linphaseshaper.toml BENCH --corner CORNER --samples 0`, or from a single-block ngspice deck where no bench is named.
 
 | Block | Failure | Cause | Fix |
 |---|---|---|---|
