@@ -1,5 +1,5 @@
 * error OTA
-.subckt error_ota inp inn out en pbias nbias vreg vss
+.subckt error_ota inp inn out en limit pbias nbias vreg vss
 
 * input pair
 xin1 left inp tail vss sg13_lv_nmos w=4u l=2u          $ 8 um2 keeps offset near 1.5 mV, about 0.3 % of lock
@@ -26,7 +26,10 @@ xcasmp mirror pcas pmsrc vreg sg13_lv_pmos w=2u l=1u
 xmirn nmsrc mirror vss vss sg13_lv_nmos w=0.3u l=8u    $ narrow and long, its Vgs leaves room for the cascode at ff
 xcasmn mirror ncas nmsrc vss sg13_lv_nmos w=4u l=1u  $ wide, low Vgs
 xoutn nosrc mirror vss vss sg13_lv_nmos w=0.3u l=8u    $ same as xmirn
-xcason out ncas nosrc vss sg13_lv_nmos w=4u l=1u     $ same as xcasmn
+xcason nolimit ncas nosrc vss sg13_lv_nmos w=4u l=1u $ same as xcasmn
+
+* pull-down limit
+xlimit out limit nolimit vss sg13_lv_nmos w=1u l=0.13u   $ opens at 0.4 V forward bias, in series with the cascode
 
 * cascode gate bias
 xpcasdiode pcas pcas vreg vreg sg13_lv_pmos w=1u l=2u   $ puts pcas near 0.69 V

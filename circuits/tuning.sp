@@ -25,8 +25,8 @@ xlfin sqin filin vss loop_filter
 xlfout sqout filout vss loop_filter
 
 * error integrator and well drive
-xota filin filout vctrl en pbias nbias vreg vss error_ota
-xwell vctrl en vwell pbias nbias vreg vss well_bias
+xota filin filout vctrl en limit pbias nbias vreg vss error_ota
+xwell vctrl en vwell limit pbias nbias vreg vss well_bias
 
 * estimated wire loads
 xwmip mip vss cparasitic c=5f

@@ -16,6 +16,10 @@ ELECTRON = 1.602176634e-19
 TARGET_HZ = 40e6
 BAND = 0.06
 
+# single pulses after the forced operating point
+PULSE_AT = 30e-9
+PULSE_STOP = 160e-9
+
 
 def prepare():
     env = environment()
@@ -61,19 +65,21 @@ def record_options():
 def locked():
     env, folder = prepare()
     table = folder / "shaper_ac.txt"
-    control = chain.trim_search() + chain.lock(env["SIGNOFF_TEMP"]) + chain.force() + [
+    control = chain.trim_search() + chain.lock(env["SIGNOFF_TEMP"], chain.T_SETTLED) + chain.force() + [
         f"let master_dc = {chain.MASTER_OUT_DC}",
         'echo "master_dc = $&master_dc"',
     ] + chain.shaper_ac(table.name)
     figures, text = run(chain.deck(env, control, **record_options()), folder, "locked")
     check_temperatures(text, env["SIGNOFF_TEMP"])
-    code, _ = chain.check_trim(figures)
+    code, _ = chain.check_trim(figures, text)
+    drift = chain.check_settled(figures)
     corner, deviation, delay = ac_figures(table)
     if "master_dc" not in figures:
         raise MeasureError("the master's DC output was not printed")
     master = figures["master_dc"]
     emit("code", code)
     emit("well_fb_mv", 1e3 * figures["well_fb_v"])
+    emit("well_drift_mv", 1e3 * drift)
     emit("f3db_mhz", corner / 1e6)
     emit("gd_dev_pct", deviation)
     emit("gd_dc_ns", delay * 1e9)
@@ -131,7 +137,7 @@ def main():
         control += chain.shaper_ac(table)
     figures, text = run(chain.deck(env, control), folder, "main")
     check_temperatures(text, env["SIGNOFF_TEMP"])
-    chain.check_trim(figures)
+    chain.check_trim(figures, text)
 
     # lock band from the forced sweep
     fbs, corners = [], []
@@ -183,23 +189,24 @@ def enc():
     noise = folder / "noise.raw"
     pulse = folder / "pulse.txt"
     charge = 1e-15
-    control = chain.trim_search() + chain.lock(env["SIGNOFF_TEMP"]) + chain.force() + [
+    control = chain.trim_search() + chain.lock(env["SIGNOFF_TEMP"], chain.T_SETTLED) + chain.force() + [
         "noise v(outp,outn) idet dec 20 1k 2.5g 1",
         "setplot previous",
         "set filetype=binary",
         f"write {noise.name}",
-        f"alter @idet[pulse] = [ 0 {charge / 2e-9:g} 100n 0.2n 0.2n 1.8n 1 ]",
-        "tran 0.05n 400n",
+        f"alter @idet[pulse] = [ 0 {charge / 2e-9:g} {PULSE_AT:g} 0.2n 0.2n 1.8n 1 ]",
+        f"tran 0.1n {PULSE_STOP:g}",
         "let vdiff = v(outp) - v(outn)",
         f"wrdata {pulse.name} vdiff",
     ]
     figures, text = run(chain.deck(env, control), folder, "enc")
     check_temperatures(text, env["SIGNOFF_TEMP"])
-    chain.check_trim(figures)
+    chain.check_trim(figures, text)
+    chain.check_settled(figures)
     vectors = read_raw(noise, "Noise Spectral Density Curves")
     shares, rms = noise_shares(vectors["frequency"], vectors)
     t, (vdiff,) = read_wrdata(pulse, 1)
-    amplitude, _ = pulse_peak(t, vdiff, 100e-9)
+    amplitude, _ = pulse_peak(t, vdiff, PULSE_AT)
     per_electron = amplitude / (charge / ELECTRON)
     emit("noise_uv", 1e6 * rms)
     emit("gain_uv_per_e", 1e6 * per_electron)
@@ -211,18 +218,19 @@ def enc():
 def linearity():
     env, folder = prepare()
     charges = [1, 2, 4, 6, 8, 10, 12]
-    control = chain.trim_search() + chain.lock(env["SIGNOFF_TEMP"]) + chain.force()
+    control = chain.trim_search() + chain.lock(env["SIGNOFF_TEMP"], chain.T_SETTLED) + chain.force()
     for q in charges:
-        control += [f"alter @idet[pulse] = [ 0 {q * 1e-15 / 2e-9:g} 100n 0.2n 0.2n 1.8n 1 ]",
-                    "tran 0.05n 400n", "let vdiff = v(outp) - v(outn)",
+        control += [f"alter @idet[pulse] = [ 0 {q * 1e-15 / 2e-9:g} {PULSE_AT:g} 0.2n 0.2n 1.8n 1 ]",
+                    f"tran 0.1n {PULSE_STOP:g}", "let vdiff = v(outp) - v(outn)",
                     f"wrdata pulse_{q}fc.txt vdiff"]
     figures, text = run(chain.deck(env, control), folder, "linearity")
     check_temperatures(text, env["SIGNOFF_TEMP"])
-    chain.check_trim(figures)
+    chain.check_trim(figures, text)
+    chain.check_settled(figures)
     peaks = []
     for q in charges:
         t, (vdiff,) = read_wrdata(folder / f"pulse_{q}fc.txt", 1)
-        peaks.append(pulse_peak(t, vdiff, 100e-9)[0])
+        peaks.append(pulse_peak(t, vdiff, PULSE_AT)[0])
         emit(f"peak_{q}fc_mv", 1e3 * peaks[-1])
     emit("inl_pct", nonlinearity(charges, peaks))
 

@@ -8,13 +8,13 @@ LEVELS = ["biquad1", "biquad2", "shaper", "tuning", "linphaseshaper"]
 CODES = range(32)
 T_ENABLE = 1e-6
 T_LOCK = 25e-6
+T_SETTLED = 15e-6
 VREG = 1.25
 REFERENCE_HZ = 5e6
 
 # probes of the master integrator and the shaper input
-MASTER_IN = "v(xdut.xtuning.mip, xdut.xtuning.min)"
-MASTER_OUT = "v(xdut.xtuning.mastp, xdut.xtuning.mastn)"
 MASTER_OUT_DC = "v(xdut.xtuning.mastp) - v(xdut.xtuning.mastn)"
+MASTER_IN_DIFF = "v(xdut.xtuning.mip) - v(xdut.xtuning.min)"
 SHAPER_IN = "v(xdut.csa_out, xdut.dummy_lp)"
 WELL_BIAS = "v(vreg) - v(vwell)"
 SHAPER_OUT = "v(outp, outn)"
@@ -122,42 +122,121 @@ xdut vdda 0 vref ibias vreg det outp outn frefp frefn en t4 t3 t2 t1 t0 vctrl vw
 """
 
 
+# trim search by transient
+# The master's gain at 5 MHz is read from a short transient at each code,
+# since an AC run of the whole chip misreads it once mismatch makes the
+# operating point asymmetric.
+TRIM_START = 15
+TRIM_STEPS = 8
+TRIM_SETTLE = 1.6e-6
+TRIM_STOP = 2.6e-6
+TRIM_SLOPE = 0.0484
+MASTER_DC_GAIN = 8.0
+
+
 def trim_search():
-    """Control lines that sweep every code at 27 C with en low and keep the nearest to 5 MHz."""
-    lines = ["option temp=27", "alter ven dc=0", "let best = 0", "let besterr = 1e30"]
+    """Control lines that find the code nearest 5 MHz at 27 C with en low.
+
+    Each step measures one code, estimates the unity-gain frequency from the
+    gain at 5 MHz, and predicts the next code from the bank's slope, kept
+    strictly between the highest code above 5 MHz and the lowest below.
+    The search ends once those two codes are adjacent or at a bank end.
+    """
+    lines = ["option temp=27", "alter @ven[pwl] = [ 0 0 1 0 ]",
+             f"set code = {TRIM_START}", "set up = -1", "set dn = 32",
+             "set ugf_up = 0", "set ugf_dn = 0", "set step = 0", "set searching = 1"]
+    body = ["* set the code"]
     for code in CODES:
-        lines += [
-            f"* code {code}",
-            set_code(code),
-            "op",
-            "ac dec 40 100k 200meg",
-            f"let ratio = mag({MASTER_OUT}/{MASTER_IN})",
-            "let ugf = -1",
-            "meas ac ugf when ratio=1 fall=1",
-            f"echo \"ugf_{code} = $&ugf\"",
-            f"if abs(ugf - {REFERENCE_HZ:g}) < besterr",
-            f"  let besterr = abs(ugf - {REFERENCE_HZ:g})",
-            f"  let best = {code}",
-            "end",
-        ]
-    lines.append('echo "code = $&best"')
+        body += [f"if $code = {code}", set_code(code), "end"]
+    body += [
+        "* gain at 5 MHz over whole cycles",
+        f"tran 2n {TRIM_STOP:g}",
+        f"let vin = {MASTER_IN_DIFF}",
+        f"let vout = {MASTER_OUT_DC}",
+        f"meas tran in_rms rms vin from={TRIM_SETTLE:g} to={TRIM_STOP:g}",
+        f"meas tran in_avg avg vin from={TRIM_SETTLE:g} to={TRIM_STOP:g}",
+        f"meas tran out_rms rms vout from={TRIM_SETTLE:g} to={TRIM_STOP:g}",
+        f"meas tran out_avg avg vout from={TRIM_SETTLE:g} to={TRIM_STOP:g}",
+        "let gain = sqrt(out_rms^2 - out_avg^2) / sqrt(in_rms^2 - in_avg^2)",
+        f"let ugf = {REFERENCE_HZ:g} * gain / sqrt(1 - gain^2 / {MASTER_DC_GAIN ** 2:g})",
+        "let c = $code",
+        'echo "trim step $&c $&ugf"',
+        "* narrow the bracket",
+        f"if ugf ge {REFERENCE_HZ:g}",
+        "  set up = $code",
+        '  set ugf_up = "$&ugf"',
+        "else",
+        "  set dn = $code",
+        '  set ugf_dn = "$&ugf"',
+        "end",
+        "* predict the next code",
+        f"let next = floor(((1 + {TRIM_SLOPE:g} * c) * ugf / {REFERENCE_HZ:g} - 1) / {TRIM_SLOPE:g} + 0.5)",
+        "let low = $up + 1",
+        "let next = (next + low + abs(next - low)) / 2",
+        "let high = $dn - 1",
+        "let next = (next + high - abs(next - high)) / 2",
+        'set code = "$&next"',
+        "let s = $step + 1",
+        'set step = "$&s"',
+        f"let more = ($dn - $up gt 1) * ($up lt 31) * ($dn gt 0) * ($step lt {TRIM_STEPS})",
+        'set searching = "$&more"',
+    ]
+    lines += ["while $searching = 1"] + ["  " + b for b in body] + ["end"]
+    lines += [
+        "* nearest of the bracket",
+        "if $up = -1",
+        "  set code = 0",
+        "else",
+        "  if $dn = 32",
+        "    set code = 31",
+        "  else",
+        f"    let eup = $ugf_up - {REFERENCE_HZ:g}",
+        f"    let edn = {REFERENCE_HZ:g} - $ugf_dn",
+        "    if eup le edn",
+        "      set code = $up",
+        "    else",
+        "      set code = $dn",
+        "    end",
+        "  end",
+        "end",
+        'echo "code = $code"',
+    ]
     for code in CODES:
-        lines += [f"if best = {code}", set_code(code), "end"]
+        lines += [f"if $code = {code}", set_code(code), "end"]
+    lines.append(f"alter @ven[pwl] = [ 0 0 {T_ENABLE:g} 0 {T_ENABLE + 1e-9:g} {VREG} ]")
     return lines
 
 
 def lock(temp, t_stop=T_LOCK, step="2n"):
-    """Control lines of the lock transient at the corner temperature."""
+    """Control lines of the lock transient at the corner temperature.
+
+    The well bias is averaged over the last microsecond and over the one
+    three microseconds earlier, so that a loop still moving can be refused.
+    """
     return [
         f"option temp={temp}",
         f"tran {step} {t_stop:g}",
         f"let vfb = {WELL_BIAS}",
         "meas tran vlock avg v(vctrl) from=" + f"{t_stop - 1e-6:g} to={t_stop:g}",
         "meas tran fb_end avg vfb from=" + f"{t_stop - 1e-6:g} to={t_stop:g}",
+        "meas tran fb_before avg vfb from=" + f"{t_stop - 4e-6:g} to={t_stop - 3e-6:g}",
         'echo "vctrl_locked = $&vlock"',
         'set vlock_value = "$&vlock"',
         'echo "well_fb_v = $&fb_end"',
+        'echo "well_fb_before_v = $&fb_before"',
     ]
+
+
+def check_settled(figures, limit=2e-3):
+    """Refuse a lock whose well bias still moved by more than `limit` volts over 3 us."""
+    from .extract import MeasureError
+    for key in ("well_fb_v", "well_fb_before_v"):
+        if key not in figures:
+            raise MeasureError(f"the lock transient printed no {key}")
+    drift = figures["well_fb_v"] - figures["well_fb_before_v"]
+    if abs(drift) > limit:
+        raise MeasureError(f"the well bias still moved by {1e3 * drift:.2f} mV over the last 3 us")
+    return drift
 
 
 def well_ends():
@@ -223,20 +302,55 @@ def temperatures_in_log(text):
     return temps
 
 
-def check_trim(figures):
-    """Recompute the chosen code from the printed sweep and refuse a broken sweep."""
+def trim_steps(text):
+    """Codes and unity-gain estimates that the search printed, in order."""
     from .extract import MeasureError
-    sweep = {}
-    for code in CODES:
-        key = f"ugf_{code}"
-        if key not in figures:
-            raise MeasureError(f"trim sweep printed no {key}")
-        sweep[code] = figures[key]
-    valid = {c: f for c, f in sweep.items() if f > 0}
-    if not valid:
-        raise MeasureError("master never crossed unity gain in the trim sweep")
-    chosen = min(valid, key=lambda c: abs(valid[c] - REFERENCE_HZ))
-    if "code" not in figures or int(figures["code"]) != chosen:
-        raise MeasureError(f"deck chose code {figures.get('code')}, sweep gives {chosen}")
-    return chosen, sweep
+    steps = []
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:2] != ["trim", "step"]:
+            continue
+        try:
+            code, ugf = int(fields[2]), float(fields[3])
+        except (IndexError, ValueError) as error:
+            raise MeasureError(f"unreadable trim step: {line.strip()}") from error
+        if code not in CODES or not ugf > 0 or len(fields) != 4:
+            raise MeasureError(f"trim step out of range: {line.strip()}")
+        steps.append((code, ugf))
+    return steps
 
+
+def check_trim(figures, text):
+    """Recompute the chosen code from the printed steps and refuse a broken search.
+
+    Codes at or above 5 MHz must all lie below the codes under it, and the
+    highest code above and lowest below must be adjacent unless the search
+    ended at a bank end. The nearer of the two is the code.
+    """
+    from .extract import MeasureError
+    steps = trim_steps(text)
+    if not steps:
+        raise MeasureError("the trim search printed no step")
+    sweep = dict(steps)
+    if len(sweep) != len(steps):
+        raise MeasureError("the trim search measured a code twice")
+    above = [c for c, f in sweep.items() if f >= REFERENCE_HZ]
+    below = [c for c, f in sweep.items() if f < REFERENCE_HZ]
+    if above and below and max(above) > min(below):
+        raise MeasureError("unity-gain frequency does not fall with code")
+    if not above:
+        if min(below) != 0:
+            raise MeasureError("the search stopped above code 0 with every code below 5 MHz")
+        chosen = 0
+    elif not below:
+        if max(above) != CODES[-1]:
+            raise MeasureError("the search stopped below code 31 with every code above 5 MHz")
+        chosen = CODES[-1]
+    else:
+        up, dn = max(above), min(below)
+        if dn - up != 1:
+            raise MeasureError(f"the search ended with codes {up} and {dn} not adjacent")
+        chosen = up if sweep[up] - REFERENCE_HZ <= REFERENCE_HZ - sweep[dn] else dn
+    if "code" not in figures or int(figures["code"]) != chosen:
+        raise MeasureError(f"deck chose code {figures.get('code')}, steps give {chosen}")
+    return chosen, sweep

@@ -8,37 +8,65 @@ from measure.benches import band_from_sweep
 from measure.extract import MeasureError
 
 
-def sweep(best):
+def ugf(best, code):
     # ugf falls with code, nearest 5 MHz at `best`
-    figures = {f"ugf_{c}": 5e6 * (1 + 0.03 * (best - c)) for c in chain.CODES}
-    figures["code"] = best
-    return figures
+    return 5e6 * (1 + 0.03 * (best - code) + 0.001)
 
 
-def test_trim_choice_matches_sweep():
-    assert chain.check_trim(sweep(12))[0] == 12
-    assert chain.check_trim(sweep(0))[0] == 0
-    assert chain.check_trim(sweep(31))[0] == 31
+def search(best, codes):
+    text = "\n".join(f"trim step {c} {ugf(best, c):.6e}" for c in codes)
+    return {"code": best}, text
+
+
+def test_trim_choice_known_answer():
+    assert chain.check_trim(*search(12, [15, 11, 12, 13]))[0] == 12
+    assert chain.check_trim(*search(0, [15, 2, 0, 1]))[0] == 0
+    assert chain.check_trim(*search(31, [15, 29, 31]))[0] == 31
+
+
+def test_trim_picks_nearer_of_bracket_either_side():
+    # 5.06 MHz at code 7 against 4.90 MHz at code 8, and the reverse
+    text = "trim step 15 3.8e6\ntrim step 7 5.06e6\ntrim step 8 4.90e6"
+    assert chain.check_trim({"code": 7}, text)[0] == 7
+    text = "trim step 15 3.8e6\ntrim step 7 5.14e6\ntrim step 8 4.98e6"
+    assert chain.check_trim({"code": 8}, text)[0] == 8
 
 
 def test_trim_refuses_wrong_choice():
-    figures = sweep(12)
+    figures, text = search(12, [15, 11, 12, 13])
     figures["code"] = 13
     with pytest.raises(MeasureError):
-        chain.check_trim(figures)
+        chain.check_trim(figures, text)
 
 
-def test_trim_refuses_missing_code():
-    figures = sweep(12)
-    del figures["ugf_7"]
+def test_trim_refuses_open_bracket():
     with pytest.raises(MeasureError):
-        chain.check_trim(figures)
+        chain.check_trim(*search(12, [15, 10]))
+    with pytest.raises(MeasureError):
+        chain.check_trim(*search(31, [15, 30]))
 
 
-def test_trim_skips_failed_crossings():
-    figures = sweep(3)
-    figures["ugf_31"] = -1
-    assert chain.check_trim(figures)[0] == 3
+def test_trim_refuses_rising_ugf():
+    text = "trim step 15 5.5e6\ntrim step 10 4.5e6\ntrim step 11 5.2e6"
+    with pytest.raises(MeasureError):
+        chain.check_trim({"code": 10}, text)
+
+
+def test_trim_refuses_missing_or_garbled_steps():
+    with pytest.raises(MeasureError):
+        chain.check_trim({"code": 12}, "")
+    with pytest.raises(MeasureError):
+        chain.check_trim({"code": 12}, "trim step 12 nan\ntrim step 13 4.8e6")
+    with pytest.raises(MeasureError):
+        chain.check_trim({"code": 12}, "trim step 12 5.1e6 x\ntrim step 13 4.8e6")
+    with pytest.raises(MeasureError):
+        chain.check_trim({}, "trim step 12 5.1e6\ntrim step 13 4.8e6")
+
+
+def test_trim_search_restores_enable():
+    lines = chain.trim_search()
+    assert lines[1] == "alter @ven[pwl] = [ 0 0 1 0 ]"
+    assert lines[-1].startswith("alter @ven[pwl] = [ 0 0 1e-06 0")
 
 
 def test_bits_msb_first():
@@ -114,3 +142,17 @@ def test_deck_holds_release_switch_and_reference_level():
     text = chain.deck(env, ["op"], reference_dc=0.45)
     assert "srelease nforce vctrl nrelease 0 release" in text
     assert "sin(0.45 0.075 5e+06 0)" in text
+
+
+def test_settled_lock_known_answer_and_sign():
+    assert chain.check_settled({"well_fb_v": 0.2010, "well_fb_before_v": 0.2000}) == pytest.approx(1e-3)
+    assert chain.check_settled({"well_fb_v": 0.2000, "well_fb_before_v": 0.2010}) == pytest.approx(-1e-3)
+
+
+def test_settled_lock_refuses_moving_or_missing():
+    with pytest.raises(MeasureError):
+        chain.check_settled({"well_fb_v": 0.2030, "well_fb_before_v": 0.2000})
+    with pytest.raises(MeasureError):
+        chain.check_settled({"well_fb_v": 0.1970, "well_fb_before_v": 0.2000})
+    with pytest.raises(MeasureError):
+        chain.check_settled({"well_fb_v": 0.2})

@@ -34,7 +34,8 @@ Each entry gives what failed, its cause and the fix. Every figure comes from the
 | main bench | The lock band phase stopped with an invalid `vlock`. | A `meas` result lives in its analysis's plot, and the acquisition transients had started new plots. | The locked vctrl is kept in a control-language variable. |
 | main bench | At a locked corner of 45 MHz the bench stopped with "forced sweep does not span the lock band" and printed no power or pulse. | The sweep covered only 0.12 V of vctrl around the locked value. | The sweep now covers the whole well range, an edge beyond it is open, and a band that no forward bias reaches gives the whole window. |
 | enc bench | The bench stopped with "noise sweep does not span the band". | A sweep of 20 points a decade from 1 kHz ends on a grid point, 1.995 GHz, short of 2 GHz. | The sweep runs to 2.5 GHz and the integration stops at 2 GHz. |
-| trim search | With a 5 mV source at the master's input the trim search chose code 31 and the chain locked at 28.8 MHz. | The AC analysis of the whole chip gives the rail 4.2 kOhm at 400 kHz where a transient gives 114 Ohm, and with an asymmetric operating point the differential drive reaches the rail, so the master's AC gain reads 8 at 5 MHz where a 10 mV transient reads 1.0. The anomaly needs both the CSA pair and the shaper in the deck. | Open. The record is listed in `signoff/pending`, and the mismatch samples of `locked` carry the same risk. |
-| well_bias | At slow_cold the loop stops at 321 mV of forward bias, short of the 0.4 V end, while the master needs 392 mV at code 0 (`tuning_loop`). | The clamp acts on vctrl through an NMOS Vgs that does not track the follower's PMOS Vsg at ss and cold. | Open. |
+| trim search | With a 5 mV source at the master's input the trim search chose code 31 and the chain locked at 28.8 MHz. | The AC analysis of the whole chip gives the rail 4.2 kOhm at 400 kHz where a transient gives 114 Ohm, and with an asymmetric operating point the differential drive reaches the rail, so the master's AC gain reads 8 at 5 MHz where a 10 mV transient reads 1.0. The anomaly needs both the CSA pair and the shaper in the deck. | The search reads the master's gain at 5 MHz from a 2.6 us transient at each code it tries, and predicts the next code from the bank's slope. It needs two or three steps, and tt trims to the same code 13 as the AC search did on the same netlist (`locked`, tt). |
+| well_bias | At slow_cold the loop stopped at 321 mV of forward bias, short of the 0.4 V end, while the master needed 392 mV at code 0 (`tuning_loop`). With the OTA pulling fully down the bias reached only 367 to 372 mV at the three corners (deck of error_ota and well_bias). | The clamp was an NMOS follower on vctrl in weak inversion. Its gate-source voltage did not track the follower's PMOS, and it drew current far below 0.4 V, which the loop had to supply as an error. | A comparator against a 0.4 V divider tap cuts the OTA's pull-down through a switch in series with its cascode. The bias now stops at 404 to 405 mV at tt, slow_cold and fast_hot with 7 to 8 mV of relaxation ripple, and the comparator draws nothing from the loop below that. |
 | master_int | The locked corner is 44.2 MHz at slow_cold and 36.9 MHz at fast_hot, with the master on frequency (`locked`). | The master's 4-high stack gives a gm ratio to the unit that moves over process (R15), and its bank is rescaled at tt only. | Open. The master is rebuilt from eight of the unit's cells by construction. |
 | shaper | INL is 3.2 to 3.6 % over 1 to 12 fC (`linearity`), while the CSA alone stays within 1 %. | The shaper compresses the 213 mV single-ended step, from 16.5 mV/fC at 1 fC to 12.8 mV/fC at 12 fC. | Open. |
+| lock transient | With a 5 ns step limit the loop locked at 212.5 mV of forward bias, 13 mV above the 199.5 mV of a 2 ns limit, at tt. | The squarers' mean squares carry the integration error of too few points per reference cycle. | The lock keeps the 2 ns limit. The locked, enc and linearity benches stop the lock at 15 us and refuse a run whose bias moved by more than 2 mV over its last 3 us. |
