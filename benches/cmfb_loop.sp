@@ -4,13 +4,13 @@ cmfb loop bench
 * because the loop must be broken at each common-mode sense input. Keep it in step
 * with circuits/biquad1.sp and circuits/biquad2.sp.
 
-* rail, trim point well and trim code 13
+* rail, trim point well and trim code 15
 vreg vreg 0 {vref}
 vwell vwell 0 {vref-0.2}
 vt4 t4 0 0
 vt3 t3 0 1.25
 vt2 t2 0 1.25
-vt1 t1 0 0
+vt1 t1 0 1.25
 vt0 t0 0 1.25
 
 * CSA-like drive, 1 kohm at half rail
@@ -27,8 +27,10 @@ xdamp1 n2n n2p n2p n2n vreg vwell 0 gm_unit
 xdamp2 n2n n2p n2p n2n vreg vwell 0 gm_unit
 xcm1 s1p s1n n1p n1n vreg vwell 0 cmfb size=1.26
 xcm2 s2p s2n n2p n2n vreg vwell 0 cmfb size=1.42
-xbank1 n1p n1n t4 t3 t2 t1 t0 vreg 0 cap_bank scale=0.787 base=323
-xbank2 n2p n2n t4 t3 t2 t1 t0 vreg 0 cap_bank scale=0.887 base=383
+xdg1p vreg n1p vreg vwell sg13_lv_pmos w=46.24u l=0.36u ng=68
+xdg1n vreg n1n vreg vwell sg13_lv_pmos w=46.24u l=0.36u ng=68
+xbank1 n1p n1n t4 t3 t2 t1 t0 vreg 0 cap_bank scale=0.795 base=14
+xbank2 n2p n2n t4 t3 t2 t1 t0 vreg 0 cap_bank scale=0.817 base=21
 xsq1p n1p 0 cap_cmim w=3.0u l=3.0u
 xsq1n n1n 0 cap_cmim w=3.0u l=3.0u
 xsq2p n2p 0 cap_cmim w=3.0u l=3.0u
@@ -45,8 +47,10 @@ xfb3 outn outp n3p n3n vreg vwell 0 gm_unit
 xdamp3 outn outp outp outn vreg vwell 0 gm_unit
 xcm3 s3p s3n n3p n3n vreg vwell 0 cmfb size=1.21
 xcm4 s4p s4n outp outn vreg vwell 0 cmfb size=1.05
-xbank3 n3p n3n t4 t3 t2 t1 t0 vreg 0 cap_bank scale=0.756 base=310
-xbank4 outp outn t4 t3 t2 t1 t0 vreg 0 cap_bank scale=0.655 base=235
+xdg3p vreg n3p vreg vwell sg13_lv_pmos w=44.88u l=0.36u ng=66
+xdg3n vreg n3n vreg vwell sg13_lv_pmos w=44.88u l=0.36u ng=66
+xbank3 n3p n3n t4 t3 t2 t1 t0 vreg 0 cap_bank scale=0.785 base=15
+xbank4 outp outn t4 t3 t2 t1 t0 vreg 0 cap_bank scale=0.577 base=11
 xsq3p n3p 0 cap_cmim w=2.83u l=2.83u
 xsq3n n3n 0 cap_cmim w=2.83u l=2.83u
 xsq4p outp 0 cap_cmim w=2.83u l=2.83u

@@ -23,6 +23,18 @@ voutn outn soutn dc 0 ac 0
 
 xdut inp inn outp outn vreg vwell 0 gm_unit
 
+* master integrator on the same inputs at code 15, outputs held
+vt4 t4 0 0
+vt3 t3 0 {vref}
+vt2 t2 0 {vref}
+vt1 t1 0 {vref}
+vt0 t0 0 {vref}
+emastp smastp 0 trip 0 1
+vmastp mastp smastp dc 0 ac 0
+emastn smastn 0 trip 0 1
+vmastn mastn smastn dc 0 ac 0
+xmaster inp inn mastp mastn t4 t3 t2 t1 t0 vreg vwell 0 master_int
+
 * input transconductor driven single-ended like the CSA
 vcsa acsa 0 pwl(0 0.625 10n 0.625 11n 0.745 20n 0.745 21n 0.865)
 rcsa acsa sinp2 1k
@@ -36,7 +48,7 @@ voutn2 soutn2 toutn2 dc 0
 
 .control
 set num_threads=1
-save i(voutp) i(voutn) i(voutp2) i(voutn2)
+save i(voutp) i(voutn) i(voutp2) i(voutn2) i(vmastp) i(vmastn)
 
 * gm over well bias at the corner temperature
 foreach fb 0 200 400
@@ -45,6 +57,8 @@ foreach fb 0 200 400
   ac lin 1 100k 100k
   let gm = real(i(voutp)-i(voutn))*1e6
   set gmc{$fb} = $&gm
+  let ratio = gm/(real(i(vmastp)-i(vmastn))*1e6)
+  set ratioc{$fb} = $&ratio
   destroy
 end
 
@@ -90,6 +104,8 @@ foreach fb 0 200 400
   ac lin 1 100k 100k
   let gm = real(i(voutp)-i(voutn))*1e6
   set gm27{$fb} = $&gm
+  let ratio = gm/(real(i(vmastp)-i(vmastn))*1e6)
+  set ratio27{$fb} = $&ratio
   destroy
 end
 
@@ -101,5 +117,10 @@ echo "gm27_0_us = $gm270"
 echo "gm27_200_us = $gm27200"
 echo "gm27_400_us = $gm27400"
 echo "input_bow_pct = $bowmax"
+echo "master_ratio = $ratioc200"
+echo "master_ratio_0 = $ratioc0"
+echo "master_ratio_400 = $ratioc400"
+let drift = ($ratioc200 / $ratio27200 - 1) * 100
+echo "master_ratio_drift_pct = $&drift"
 .endc
 .end

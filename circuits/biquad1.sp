@@ -19,11 +19,19 @@ xdamp2 outn outp outp outn vreg vwell vss gm_unit
 xcm1 n1p n1n n1p n1n vreg vwell vss cmfb size=1.26
 xcm2 outp outn outp outn vreg vwell vss cmfb size=1.42
 
+* dummy gate load
+* The unit's PMOS fingers serve as gate capacitors, so node 1 carries the same
+* non-MIM share as the busiest node.
+xdg1p vreg n1p vreg vwell sg13_lv_pmos w=46.24u l=0.36u ng=68
+xdg1n vreg n1n vreg vwell sg13_lv_pmos w=46.24u l=0.36u ng=68
+
 * node capacitance
-* Node 1 is 0.94 and node 2 1.07 of 671 fF, which sets Q with the two damping units
-* and the units' output conductance. Code 13 gives f0 at tt.
-xbank1 n1p n1n t4 t3 t2 t1 t0 vreg vss cap_bank scale=0.787 base=323
-xbank2 outp outn t4 t3 t2 t1 t0 vreg vss cap_bank scale=0.887 base=383
+* Each node is a fixed fraction of the master's node at every code (0.795 and 0.817),
+* fitted for a flat group delay with the units' output conductance and gate coupling.
+* About half of each node is gate, junction and wire capacitance, and the fixed MIM
+* makes up the rest at code 15.
+xbank1 n1p n1n t4 t3 t2 t1 t0 vreg vss cap_bank scale=0.795 base=14
+xbank2 outp outn t4 t3 t2 t1 t0 vreg vss cap_bank scale=0.817 base=21
 
 * buffer input replica, 20 fF scaled by 40/57.21
 xsq1p n1p vss cap_cmim w=3.0u l=3.0u ; 14.0 fF squarer buffer replica

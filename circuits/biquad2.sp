@@ -18,11 +18,18 @@ xdamp outn outp outp outn vreg vwell vss gm_unit
 xcm3 n3p n3n n3p n3n vreg vwell vss cmfb size=1.21
 xcm4 outp outn outp outn vreg vwell vss cmfb size=1.05
 
+* dummy gate load
+* The unit's PMOS fingers serve as gate capacitors, so node 3 carries the same
+* non-MIM share as the busiest node.
+xdg3p vreg n3p vreg vwell sg13_lv_pmos w=44.88u l=0.36u ng=66
+xdg3n vreg n3n vreg vwell sg13_lv_pmos w=44.88u l=0.36u ng=66
+
 * node capacitance
-* Node 3 is 1.06 and node 4 0.95 of 562 fF (node 4 counts the 50 fF load), which
-* sets Q with one damping unit. Code 13 gives f0 at tt.
-xbank3 n3p n3n t4 t3 t2 t1 t0 vreg vss cap_bank scale=0.756 base=310
-xbank4 outp outn t4 t3 t2 t1 t0 vreg vss cap_bank scale=0.655 base=235
+* Each node is a fixed fraction of the master's node at every code (0.785 and 0.577,
+* node 4 counting the 50 fF load), fitted for a flat group delay. About half of each
+* node is gate, junction and wire capacitance, and the fixed MIM makes up the rest.
+xbank3 n3p n3n t4 t3 t2 t1 t0 vreg vss cap_bank scale=0.785 base=15
+xbank4 outp outn t4 t3 t2 t1 t0 vreg vss cap_bank scale=0.577 base=11
 
 * buffer input replica, 20 fF scaled by 40/64.13
 xsq3p n3p vss cap_cmim w=2.83u l=2.83u ; 12.5 fF squarer buffer replica

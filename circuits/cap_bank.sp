@@ -5,8 +5,8 @@
 * scale sets the bits (scale=1 gives a 22.4 fF LSB, for a C_unit node of 0.8 pF).
 * base is the fixed MIM per side in fF, set by the owner of the node from its other
 * capacitance so that the node spans 2.5:1 over codes 0 to 31. The open switches
-* of the bank add about 9 fF. The shaper nodes reach their design capacitance at
-* code 13 at tt, because the gm/C spread at 27 C takes codes 1 (ss) to 30 (ff).
+* of the bank add about 10 fF. Every node reaches its design capacitance at code 15
+* at tt, and the gm/C spread at 27 C takes codes near 4 (ss) to 28 (ff).
 .subckt cap_bank p n t4 t3 t2 t1 t0 vreg vss scale=1 base=440
 
 * fixed part

@@ -2,24 +2,25 @@
 .subckt master_int inp inn outp outn t4 t3 t2 t1 t0 vreg vwell vss
 
 * signal inverter from inp to outn
-xna1 outn inp na1 vss sg13_lv_nmos w=0.2u l=0.18u   $ unit finger, four in series give a quarter finger
-xna2 na1 inp na2 vss sg13_lv_nmos w=0.2u l=0.18u   $ unit finger, four in series give a quarter finger
-xna3 na2 inp na3 vss sg13_lv_nmos w=0.2u l=0.18u   $ unit finger, four in series give a quarter finger
-xna4 na3 inp vss vss sg13_lv_nmos w=0.2u l=0.18u   $ unit finger, four in series give a quarter finger
-xpa1 outn inp pa1 vwell sg13_lv_pmos w=0.4u l=0.18u   $ unit finger, four in series give a quarter finger
-xpa2 pa1 inp pa2 vwell sg13_lv_pmos w=0.4u l=0.18u   $ unit finger, four in series give a quarter finger
-xpa3 pa2 inp pa3 vwell sg13_lv_pmos w=0.4u l=0.18u   $ unit finger, four in series give a quarter finger
-xpa4 pa3 inp vreg vwell sg13_lv_pmos w=0.4u l=0.18u   $ unit finger, four in series give a quarter finger
+* One cell of the unit, the same finger and stack with ng=1.
+xna1 outn inp na1 vss sg13_lv_nmos w=0.19u l=0.18u
+xna2 na1 inp na2 vss sg13_lv_nmos w=0.19u l=0.18u
+xna3 na2 inp na3 vss sg13_lv_nmos w=0.19u l=0.18u
+xna4 na3 inp vss vss sg13_lv_nmos w=0.19u l=0.18u
+xpa1 outn inp pa1 vwell sg13_lv_pmos w=0.68u l=0.36u
+xpa2 pa1 inp pa2 vwell sg13_lv_pmos w=0.68u l=0.36u
+xpa3 pa2 inp pa3 vwell sg13_lv_pmos w=0.68u l=0.36u
+xpa4 pa3 inp vreg vwell sg13_lv_pmos w=0.68u l=0.36u
 
 * signal inverter from inn to outp
-xnb1 outp inn nb1 vss sg13_lv_nmos w=0.2u l=0.18u   $ unit finger, four in series give a quarter finger
-xnb2 nb1 inn nb2 vss sg13_lv_nmos w=0.2u l=0.18u   $ unit finger, four in series give a quarter finger
-xnb3 nb2 inn nb3 vss sg13_lv_nmos w=0.2u l=0.18u   $ unit finger, four in series give a quarter finger
-xnb4 nb3 inn vss vss sg13_lv_nmos w=0.2u l=0.18u   $ unit finger, four in series give a quarter finger
-xpb1 outp inn pb1 vwell sg13_lv_pmos w=0.4u l=0.18u   $ unit finger, four in series give a quarter finger
-xpb2 pb1 inn pb2 vwell sg13_lv_pmos w=0.4u l=0.18u   $ unit finger, four in series give a quarter finger
-xpb3 pb2 inn pb3 vwell sg13_lv_pmos w=0.4u l=0.18u   $ unit finger, four in series give a quarter finger
-xpb4 pb3 inn vreg vwell sg13_lv_pmos w=0.4u l=0.18u   $ unit finger, four in series give a quarter finger
+xnb1 outp inn nb1 vss sg13_lv_nmos w=0.19u l=0.18u
+xnb2 nb1 inn nb2 vss sg13_lv_nmos w=0.19u l=0.18u
+xnb3 nb2 inn nb3 vss sg13_lv_nmos w=0.19u l=0.18u
+xnb4 nb3 inn vss vss sg13_lv_nmos w=0.19u l=0.18u
+xpb1 outp inn pb1 vwell sg13_lv_pmos w=0.68u l=0.36u
+xpb2 pb1 inn pb2 vwell sg13_lv_pmos w=0.68u l=0.36u
+xpb3 pb2 inn pb3 vwell sg13_lv_pmos w=0.68u l=0.36u
+xpb4 pb3 inn vreg vwell sg13_lv_pmos w=0.68u l=0.36u
 
 * common-mode loads
 xnc1 outp outp vss vss sg13_lv_nmos w=0.36u l=5.5u      $ about half the master gm
@@ -33,14 +34,19 @@ xpx1 outn outp vreg vwell sg13_lv_pmos w=0.72u l=8u     $ load less gm/8 less th
 xnx2 outp outn vss vss sg13_lv_nmos w=0.36u l=8u        $ same as xnx1
 xpx2 outp outn vreg vwell sg13_lv_pmos w=0.72u l=8u     $ same as xpx1
 
-* trim bank, scaled by the stack's gm shortfall
-xbank outp outn t4 t3 t2 t1 t0 vreg vss cap_bank scale=0.836 base=353
+* dummy gate load
+* The unit's PMOS fingers serve as gate capacitors, so this node carries the same
+* non-MIM share (52 % with the buffer input) as every shaper node.
+xdgp vreg outp vreg vwell sg13_lv_pmos w=39.44u l=0.36u ng=58
+xdgn vreg outn vreg vwell sg13_lv_pmos w=39.44u l=0.36u ng=58
+
+* trim bank
+* The bits are those of a C_unit node. The fixed part brings the node, buffer input
+* included, to 799 fF at code 15, where the unit's gm at tt gives 40 MHz.
+xbank outp outn t4 t3 t2 t1 t0 vreg vss cap_bank scale=1 base=36
 
 * next-stage replica
 xnext outp outn nextp nextn vreg vwell vss gm_unit
 xnextload nextp nextn vss rppd w=1u l=77u               $ 20 kOhm holds the replica's gain near 2
 
-* estimated wire loads
-xwp outp vss cparasitic c=10f
-xwn outn vss cparasitic c=10f
 .ends master_int
