@@ -37,8 +37,8 @@ xpx2 outp outn vreg vwell sg13_lv_pmos w=0.72u l=8u     $ same as xpx1
 * dummy gate load
 * The unit's PMOS fingers serve as gate capacitors, so this node carries the same
 * non-MIM share (52 % with the buffer input) as every shaper node.
-xdgp vreg outp vreg vwell sg13_lv_pmos w=39.44u l=0.36u ng=58
-xdgn vreg outn vreg vwell sg13_lv_pmos w=39.44u l=0.36u ng=58
+xdgp vreg outp vreg vwell sg13_lv_pmos w=0.68u l=0.36u ng=1
+xdgn vreg outn vreg vwell sg13_lv_pmos w=0.68u l=0.36u ng=1
 
 * trim bank
 * The bits are those of a C_unit node. The fixed part brings the node, buffer input

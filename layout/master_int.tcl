@@ -18,7 +18,7 @@ set cross_pl 8
 # dummy gate loads on the outputs
 set dummy_pw 0.68
 set dummy_pl 0.36
-set dummy_fingers 58
+set dummy_fingers 1
 
 # next-stage load resistor
 set load_w 1
