@@ -5,7 +5,7 @@ CORNER ?= tt
 BENCH ?= main
 PYTHON ?= python3
 
-.PHONY: all sim check test signoff plots records clean
+.PHONY: all sim check test layout signoff plots records crossings clean
 
 # whole chain at one corner: trim, lock, 12 fC pulse
 all:
@@ -18,8 +18,15 @@ sim:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# drawn blocks, from their Magic scripts
+layout:
+	$(MAKE) -f layout/Makefile layout
+
+# whole chain, then each drawn block alone
+signoff: layout
 	signoff run $(CONFIG)
+	signoff run signoff/master_int.toml
+	signoff run signoff/biquad1.toml
 
 check: test signoff
 
@@ -28,6 +35,11 @@ plots:
 
 clean:
 	rm -rf build
+
+# block benches at crossed corners, outside CI
+CROSSED := slow_cold_3v6,fast_hot_3v0,slow_fast_passives,fast_slow_passives
+crossings:
+	signoff sim signoff/crossings.toml regulator csa_loop cmfb_loop gm_unit tuning_loop startup --corner $(CROSSED) --samples 0 -j 4 --out build/crossings
 
 # recorded locked runs at tt: master offset, reference DC at both ends
 records:

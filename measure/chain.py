@@ -28,14 +28,29 @@ def set_code(code):
     return "\n".join(f"alter vt{4 - i} dc={VREG * b}" for i, b in enumerate(bits(code)))
 
 
-def levels(folder=None, master_offset=0.0):
+def defined_cells(path):
+    """Subcircuit names that a netlist file defines."""
+    names = set()
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt":
+            names.add(fields[1].lower())
+    return names
+
+
+def levels(folder=None, master_offset=0.0, netlist=None):
     """Include lines of the hierarchy above the leaf cells.
 
-    A master offset is a bench-only source in series with the master's
-    positive input, written into a copy of the tuning level in `folder`.
+    A level that the cell netlist already defines, such as a drawn block
+    given extracted, is left out. A master offset is a bench-only source in
+    series with the master's positive input, written into a copy of the
+    tuning level in `folder`.
     """
+    given = defined_cells(netlist) if netlist else set()
     lines = []
     for name in LEVELS:
+        if name in given:
+            continue
         path = ROOT / "circuits" / (name + ".sp")
         if name == "tuning" and master_offset:
             path = offset_copy(path, Path(folder), master_offset)
@@ -66,7 +81,7 @@ def offset_copy(path, folder, offset):
 
 def netlist(env, charge_fc=12.0, t_pulse=21e-6, reference_dc=0.625, master_offset=0.0):
     """Bench around the top cell: sources with real impedances and next-stage loads."""
-    included = levels(env.get("SIGNOFF_DIR"), master_offset)
+    included = levels(env.get("SIGNOFF_DIR"), master_offset, env.get("SIGNOFF_NETLIST"))
     current = charge_fc * 1e-15 / 2e-9
     return f"""linphaseshaper chain
 .include {env['SIGNOFF_HEADER']}

@@ -137,8 +137,10 @@ def test_offset_copy_refuses_level_without_master(tmp_path):
         chain.offset_copy(level, tmp_path, 5e-3)
 
 
-def test_deck_holds_release_switch_and_reference_level():
-    env = {"SIGNOFF_HEADER": "h.sp", "SIGNOFF_NETLIST": "n.sp", "SIGNOFF_DIR": "."}
+def test_deck_holds_release_switch_and_reference_level(tmp_path):
+    netlist = tmp_path / "n.sp"
+    netlist.write_text("* cells\n")
+    env = {"SIGNOFF_HEADER": "h.sp", "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path)}
     text = chain.deck(env, ["op"], reference_dc=0.45)
     assert "srelease nforce vctrl nrelease 0 release" in text
     assert "sin(0.45 0.075 5e+06 0)" in text
@@ -156,3 +158,12 @@ def test_settled_lock_refuses_moving_or_missing():
         chain.check_settled({"well_fb_v": 0.1970, "well_fb_before_v": 0.2000})
     with pytest.raises(MeasureError):
         chain.check_settled({"well_fb_v": 0.2})
+
+
+def test_levels_leave_out_a_drawn_block(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n.SUBCKT biquad1 inp inn\n.ends\n.subckt gm_unit a b\n.ends\n")
+    text = chain.levels(netlist=netlist)
+    assert "biquad1.sp" not in text
+    assert "biquad2.sp" in text and "linphaseshaper.sp" in text
+    assert "biquad1.sp" in chain.levels()
