@@ -1,5 +1,4 @@
 linphaseshaper start-up
-.include $ROOT/circuits/biquad1.sp
 .include $ROOT/circuits/biquad2.sp
 .include $ROOT/circuits/shaper.sp
 .include $ROOT/circuits/tuning.sp

@@ -38,10 +38,4 @@ xsq1p n1p vss cap_cmim w=3.0u l=3.0u ; 14.0 fF squarer buffer replica
 xsq1n n1n vss cap_cmim w=3.0u l=3.0u ; 14.0 fF squarer buffer replica
 xsq2p outp vss cap_cmim w=3.0u l=3.0u ; 14.0 fF squarer buffer replica
 xsq2n outn vss cap_cmim w=3.0u l=3.0u ; 14.0 fF squarer buffer replica
-
-* wire loads
-xw1p n1p vss cparasitic c=5f
-xw1n n1n vss cparasitic c=5f
-xw2p outp vss cparasitic c=5f
-xw2n outn vss cparasitic c=5f
 .ends

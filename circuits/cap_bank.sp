@@ -10,8 +10,12 @@
 .subckt cap_bank p n t4 t3 t2 t1 t0 vreg vss scale=1 base=440
 
 * fixed part
-xcfp p vss cap_cmim w=10u l={base/15.16*1u} ; base capacitance, 10 um wide plate
-xcfn n vss cap_cmim w=10u l={base/15.16*1u} ; base capacitance, 10 um wide plate
+* A square plate keeps both sides at 1.2 um or more, above the kit's MIM minimum, for any
+* base from 2.5 fF up.
+* The side solves 1.5 fF/um2 of area plus 0.04 fF/um of edge for base, on a 10 nm grid.
+.param side={floor((sqrt(0.0256+6*base)-0.16)/3*100+0.5)/100}
+xcfp p vss cap_cmim w={side*1u} l={side*1u} ; base capacitance
+xcfn n vss cap_cmim w={side*1u} l={side*1u} ; base capacitance
 
 * bit 0
 xc0p p bp0 cap_cmim w=4u l={3.74u*scale} ; 22.4 fF LSB at scale 1

@@ -13,10 +13,26 @@ xbiasp cmref mip vss rhigh w=0.5u l=340u                $ 1 MOhm puts the coupli
 xbiasn cmref min vss rhigh w=0.5u l=340u                $ same as xbiasp
 xcmdecap cmref vss cap_cmim w=26u l=26u                 $ 1 pF keeps the replica quiet
 
-* master and amplitude buffers
+* master
 xmaster mip min mastp mastn t4 t3 t2 t1 t0 vreg vwell vss master_int
-xbufin mip min bufinp bufinn pbias nbias vreg vss sq_buffer
-xbufout mastp mastn bufoutp bufoutn pbias nbias vreg vss sq_buffer
+
+* buffer input coupling
+* The master's output rests 37 to 57 mV below its input, and the buffers' tails
+* then sat at different drain voltages, which locked the master 2 % low at
+* slow_cold. Both buffers therefore take their inputs through matched MIM biased
+* from the trip-point reference.
+xcbip mip bip cap_cmim w=26u l=26u                      $ 1 pF, about forty times the buffer's gate
+xcbin min bin cap_cmim w=26u l=26u                      $ same as xcbip
+xcbop mastp bop cap_cmim w=26u l=26u                    $ same as xcbip
+xcbon mastn bon cap_cmim w=26u l=26u                    $ same as xcbip
+xrbip cmref bip vss rhigh w=0.5u l=340u                 $ 1 MOhm, same corner as the reference coupling
+xrbin cmref bin vss rhigh w=0.5u l=340u                 $ same as xrbip
+xrbop cmref bop vss rhigh w=0.5u l=340u                 $ same as xrbip
+xrbon cmref bon vss rhigh w=0.5u l=340u                 $ same as xrbip
+
+* amplitude buffers
+xbufin bip bin bufinp bufinn pbias nbias vreg vss sq_buffer
+xbufout bop bon bufoutp bufoutn pbias nbias vreg vss sq_buffer
 
 * squarers and ripple filters
 xsqin bufinp bufinn sqin pbias nbias vreg vss squarer

@@ -22,8 +22,9 @@ set row_gap 2.0
 set line_pitch 1.0
 set line_width 0.4
 
-file mkdir build/layout
-cd build/layout
+set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+file mkdir $out_dir
+cd $out_dir
 file delete -force biquad1.mag
 
 proc rect {layer x1 y1 x2 y2} {
@@ -63,9 +64,13 @@ proc place {cell x y} {
     getcell $cell child 0 0
 }
 
-# metal4 line of a net in the channel
+# metal4 line of a net in the channel, and the heights at which it is tapped
 proc line {net} {
     return $::line_x($net)
+}
+
+proc tap {net y} {
+    lappend ::line_reach($net) $y
 }
 
 # Run a horizontal wire on metal$m from x1 to the line of net, and drop onto it.
@@ -74,6 +79,7 @@ proc to_line {net m x1 y {width 0.2}} {
     set h [expr {$width / 2.0}]
     rect metal$m [expr {min($x1, $x2)}] [expr {$y - $h}] [expr {max($x1, $x2) + 0.3}] [expr {$y + $h}]
     stack $x2 $y $m 4
+    tap $net $y
 }
 
 # outlines and pins of the subcells
@@ -82,8 +88,6 @@ set unit_width [lindex $unit_box 2]
 foreach net {inp inn vreg vwell vss outp outn} {
     set unit_pin($net) [where $unit_cell $net]
 }
-set unit_nrow [lindex [where $unit_cell nx2 instance] 1]
-set unit_prow [lindex [where $unit_cell px2 instance] 1]
 
 set input_box [outline $input_cell]
 foreach net {inp inn outp outn vreg vwell vss} {
@@ -131,7 +135,8 @@ foreach net {n1n vss n1p vreg outn vwell outp t4 t3 t2 t1 t0} {
 }
 set x_bank [expr {$line_x(t0) + 1.5}]
 
-# Stack the active cells, input stage at the bottom and node 2 at the top.
+# Stack the active cells, input stage at the bottom and node 2 at the top, each against
+# the channel, so that no node pair runs across the column.
 set rows [list \
     input $input_cell {} \
     cmfb1 $cmfb1_cell {n1p n1n} \
@@ -152,7 +157,9 @@ foreach {name cell nets} $rows {
     }
     switch $cell [list $unit_cell {set b $unit_box} $input_cell {set b $input_box} default {set b $cmfb_box($cell)}]
     set oy [expr {$y - [lindex $b 1]}]
-    place $cell 0 $oy
+    set ox [expr {$unit_width - [lindex $b 2]}]
+    place $cell $ox $oy
+    set row_x($name) $ox
     set row_y($name) $oy
     set y [expr {$oy + [lindex $b 3] + $row_gap}]
 }
@@ -160,7 +167,7 @@ set top_y [expr {$y - $row_gap}]
 
 # wire the input stage
 set oy $row_y(input)
-set x_edge [lindex $input_box 2]
+set x_edge [expr {$row_x(input) + [lindex $input_box 2]}]
 foreach {pin net} {outp n1p outn n1n} {
     to_line $net 3 [expr {$x_edge - 0.3}] [expr {$oy + [lindex $input_pin($pin) 1]}]
 }
@@ -169,30 +176,35 @@ foreach net {vss vwell} {
     set yy [expr {$oy + [lindex $input_pin($net) 1]}]
     rect metal1 [expr {$x_edge - 0.3}] [expr {$yy - 0.15}] [line $net] [expr {$yy + 0.15}]
     stack [line $net] $yy 1 4
+    tap $net $yy
 }
 
 # wire the common-mode feedback cells, sense and drive on the same node pair
 foreach {name cell nodes} [list cmfb1 $cmfb1_cell {n1p n1n} cmfb2 $cmfb2_cell {outp outn}] {
     set oy $row_y($name)
-    set x_edge [lindex $cmfb_box($cell) 2]
+    set ox $row_x($name)
+    set x_edge [expr {$ox + [lindex $cmfb_box($cell) 2]}]
     lassign $nodes node_p node_n
     foreach {pin net} [list sp $node_p p $node_p sn $node_n n $node_n vreg vreg] {
-        to_line $net 3 0.3 [expr {$oy + [lindex $cmfb_pin($cell,$pin) 1]}]
+        to_line $net 3 [expr {$ox + 0.3}] [expr {$oy + [lindex $cmfb_pin($cell,$pin) 1]}]
     }
     foreach net {vss vwell} {
         set yy [expr {$oy + [lindex $cmfb_pin($cell,$net) 1]}]
         rect metal1 [expr {$x_edge - 0.3}] [expr {$yy - 0.15}] [line $net] [expr {$yy + 0.15}]
         stack [line $net] $yy 1 4
+        tap $net $yy
     }
 }
 
 # Draw the dummy gate loads in their own strip of tuned well with a tap below.
 set oy $row_y(dummy)
-set x_dummy [expr {1.0 - $dx1}]
-rect nsd 0.5 [expr {$oy + 0.3}] [expr {$x_dummy + $dx2}] [expr {$oy + 0.7}]
-rect nsc 0.7 [expr {$oy + 0.42}] [expr {$x_dummy + $dx2 - 0.2}] [expr {$oy + 0.58}]
-rect metal1 0.5 [expr {$oy + 0.35}] [line vwell] [expr {$oy + 0.65}]
+set x_dummy [expr {$unit_width - 0.5 - $dx2}]
+set x_strip [expr {$x_dummy + $dx1 - 0.5}]
+rect nsd $x_strip [expr {$oy + 0.3}] [expr {$x_dummy + $dx2}] [expr {$oy + 0.7}]
+rect nsc [expr {$x_strip + 0.2}] [expr {$oy + 0.42}] [expr {$x_dummy + $dx2 - 0.2}] [expr {$oy + 0.58}]
+rect metal1 $x_strip [expr {$oy + 0.35}] [line vwell] [expr {$oy + 0.65}]
 stack [line vwell] [expr {$oy + 0.5}] 1 4
+tap vwell [expr {$oy + 0.5}]
 set yd [expr {$oy + 1.2 - $dy1}]
 foreach net {n1p n1n} {
     place $dummy $x_dummy $yd
@@ -202,13 +214,10 @@ foreach net {n1p n1n} {
     to_line $net 2 [expr {$x_dummy + $dummy_last - 0.3}] [expr {$yd + $dummy_gate}] 0.26
     set yd [expr {$yd + $dy2 + 0.6 - $dy1}]
 }
-rect nwell 0 $oy [expr {$x_dummy + $dx2 + 0.5}] [expr {$oy + $dummy_height}]
+rect nwell [expr {$x_strip - 0.5}] $oy [expr {$x_dummy + $dx2 + 0.5}] [expr {$oy + $dummy_height}]
 
 # wire the transconductor units
-# Inputs and supply leave on their own tracks. The right-hand output straps are
-# tapped on metal2 in the device rows, where the unit has no metal2.
-set right_outp [expr {$unit_width - [lindex $unit_pin(outp) 0]}]
-set right_outn [expr {$unit_width - [lindex $unit_pin(outn) 0]}]
+# Every input, output and supply track of the unit reaches its right-hand edge.
 foreach {name cell nets} $rows {
     if {$cell ne $unit_cell} continue
     set oy $row_y($name)
@@ -216,16 +225,13 @@ foreach {name cell nets} $rows {
     to_line $in_p 2 [expr {$unit_width - 0.3}] [expr {$oy + [lindex $unit_pin(inp) 1]}] 0.26
     to_line $in_n 2 [expr {$unit_width - 0.3}] [expr {$oy + [lindex $unit_pin(inn) 1]}] 0.26
     to_line vreg 2 [expr {$unit_width - 0.3}] [expr {$oy + [lindex $unit_pin(vreg) 1]}] 0.26
-    set yy [expr {$oy + $unit_nrow}]
-    stack $right_outp $yy 2 3
-    to_line $out_p 2 $right_outp $yy 0.26
-    set yy [expr {$oy + $unit_prow}]
-    stack $right_outn $yy 2 3
-    to_line $out_n 2 $right_outn $yy 0.26
+    to_line $out_p 2 [expr {$unit_width - 0.3}] [expr {$oy + [lindex $unit_pin(outp) 1]}] 0.26
+    to_line $out_n 2 [expr {$unit_width - 0.3}] [expr {$oy + [lindex $unit_pin(outn) 1]}] 0.26
     foreach net {vss vwell} {
         set yy [expr {$oy + [lindex $unit_pin($net) 1]}]
         rect metal1 [expr {$unit_width - 0.3}] [expr {$yy - 0.3}] [line $net] [expr {$yy + 0.3}]
         stack [line $net] $yy 1 4
+        tap $net $yy
     }
 }
 
@@ -247,6 +253,7 @@ foreach {cell node_p node_n} [list $bank1_cell n1p n1n $bank2_cell outp outn] {
         rect metal5 [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] [expr {$y1 + 0.2}]
         rect metal5 [expr {[line $net] - 0.3}] [expr {$y1 - 0.2}] [expr {$x + 0.2}] [expr {$y1 + 0.2}]
         rect via4 [expr {[line $net] - 0.12}] [expr {$y1 - 0.12}] [expr {[line $net] + 0.12}] [expr {$y1 + 0.12}]
+        tap $net $y1
         set line_top [expr {max($line_top, $y1 + 0.5)}]
     }
 
@@ -260,14 +267,10 @@ foreach {cell node_p node_n} [list $bank1_cell n1p n1n $bank2_cell outp outn] {
     stack [expr {$x_bank + 0.4}] $yy 1 4
     rect metal5 [expr {[line vss] - 0.3}] [expr {$yy - 0.2}] [expr {$x_bank + 0.7}] [expr {$yy + 0.2}]
     rect via4 [expr {[line vss] - 0.12}] [expr {$yy - 0.12}] [expr {[line vss] + 0.12}] [expr {$yy + 0.12}]
+    tap vss $yy
     rect via4 [expr {$x_bank + 0.28}] [expr {$yy - 0.12}] [expr {$x_bank + 0.52}] [expr {$yy + 0.12}]
 }
 
-# channel lines
-set h [expr {$line_width / 2.0}]
-foreach net [array names line_x] {
-    rect metal4 [expr {$line_x($net) - $h}] -0.5 [expr {$line_x($net) + $h}] $line_top
-}
 
 # buffer input replicas between the banks
 # Each top plate reaches its line on TopMetal1 and TopVia1. The bottom plates share
@@ -283,6 +286,7 @@ foreach net {n1p n1n outp outn} {
     rect metal5 [expr {[line $net] - 0.8}] [expr {$yt - 0.8}] [expr {[line $net] + 0.8}] [expr {$yt + 0.8}]
     rect via5 [expr {[line $net] - 0.4}] [expr {$yt - 0.4}] [expr {[line $net] + 0.4}] [expr {$yt + 0.4}]
     rect via4 [expr {[line $net] - 0.12}] [expr {$yt - 0.12}] [expr {[line $net] + 0.12}] [expr {$yt + 0.12}]
+    tap $net $yt
     incr i
 }
 set spine [expr {$x_replica + $replica_w / 2.0 + 0.8}]
@@ -290,6 +294,18 @@ rect metal5 [expr {$x_replica - 0.5}] [expr {$y_low - 1.5}] [expr {$spine + 0.5}
 rect metal5 [expr {$spine - 0.5}] [expr {$y_low - 1.5}] [expr {$spine + 0.5}] [expr {$y_low + 2.0 + 3 * 6.0}]
 rect metal5 [expr {[line vss] - 0.3}] [expr {$y_low - 1.5}] [expr {$x_replica - 0.5}] [expr {$y_low - 0.5}]
 rect via4 [expr {[line vss] - 0.12}] [expr {$y_low - 1.12}] [expr {[line vss] + 0.12}] [expr {$y_low - 0.88}]
+tap vss [expr {$y_low - 1.0}]
+
+# Draw each channel line only between its lowest and highest taps, and the port lines
+# on to the top edge for their labels.
+set h [expr {$line_width / 2.0}]
+set port_nets {outp outn t4 t3 t2 t1 t0 vreg vwell vss}
+foreach net [array names line_x] {
+    set low [expr {[tcl::mathfunc::min {*}$line_reach($net)] - 0.3}]
+    set high [expr {[tcl::mathfunc::max {*}$line_reach($net)] + 0.3}]
+    if {$net in $port_nets} { set high $line_top }
+    rect metal4 [expr {$line_x($net) - $h}] $low [expr {$line_x($net) + $h}] $high
+}
 
 # ports
 proc pin_label {name layer x y index} {
@@ -300,8 +316,9 @@ proc pin_label {name layer x y index} {
 set oy $row_y(input)
 foreach {net index} {inp 1 inn 2} {
     set yy [expr {$oy + [lindex $input_pin($net) 1]}]
-    rect metal3 -0.5 [expr {$yy - 0.1}] 0.5 [expr {$yy + 0.1}]
-    pin_label $net metal3 -0.3 $yy $index
+    set xx [expr {$row_x(input) + [lindex $input_pin($net) 0]}]
+    rect metal3 [expr {$xx - 0.3}] [expr {$yy - 0.1}] [expr {$xx + 0.5}] [expr {$yy + 0.1}]
+    pin_label $net metal3 $xx $yy $index
 }
 set index 3
 foreach net {outp outn t4 t3 t2 t1 t0 vreg vwell vss} {

@@ -7,9 +7,11 @@ set banks {
     cap_bank_node2 {0.817 21}
 }
 
+# fixed plate constants from circuits/cap_bank.sp, fF per um2 of area and per um of edge
+set mim_area 1.5
+set mim_edge 0.04
+
 # bit plates and switches from circuits/cap_bank.sp, width and unscaled length in um
-set fixed_w 10
-set fixed_per_ff 15.16
 set bits {
     0 4 3.74 0.5 1
     1 4 7.47 1 1
@@ -56,6 +58,13 @@ proc pin {name layer x1 y1 x2 y2 index} {
 
 proc snap {value} { return [expr {round($value / 0.01) * 0.01}] }
 
+# Return the side of the square fixed plate that holds base fF.
+proc fixed_side {base} {
+    global mim_area mim_edge
+    set b [expr {4 * $mim_edge}]
+    return [snap [expr {(sqrt($b * $b + 4 * $mim_area * $base) - $b) / (2 * $mim_area)}]]
+}
+
 proc switch_terminals {devcell nf} {
     load $devcell
     select top cell
@@ -86,10 +95,11 @@ proc switch_terminals {devcell nf} {
 }
 
 proc draw_bank {cell scale base} {
-    global fixed_w fixed_per_ff bits switch_l
+    global bits switch_l
 
     # generate plates and switches
-    set plates [list F [list $fixed_w [snap [expr {$base / $fixed_per_ff}]]]]
+    set fixed_w [fixed_side $base]
+    set plates [list F [list $fixed_w $fixed_w]]
     foreach {bit w l fw nf} $bits {
         lappend plates $bit [list $w [snap [expr {$l * $scale}]]]
         set swcell($bit) [magic::gencell_makecell sg13g2::sg13_lv_nmos w $fw l $switch_l nf $nf \

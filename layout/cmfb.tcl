@@ -20,8 +20,9 @@ set gap 0.45
 set edge 1.7
 set track 0.45
 
-file mkdir build/layout
-cd build/layout
+set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+file mkdir $out_dir
+cd $out_dir
 proc rect {layer x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2
     paint $layer
@@ -156,13 +157,14 @@ foreach size $sizes {
     for {set i 0} {$i < 5} {incr i} {lappend y_top [expr {$y_p + $p_top + 0.3 + $i * $track}]}
     set y_vwell [expr {[lindex $y_top 4] + 0.75}]
 
-    # track assignment
-    set bottom_track [dict create sense [lindex $y_bottom 0] drive [lindex $y_bottom 1] \
-        p [lindex $y_bottom 2] n [lindex $y_bottom 3]]
-    set mid_track [dict create sense [lindex $y_mid 0] sp [lindex $y_mid 1] \
-        sn [lindex $y_mid 2] drive [lindex $y_mid 3]]
-    set top_track [dict create p [lindex $y_top 0] n [lindex $y_top 1] \
-        sense [lindex $y_top 2] drive [lindex $y_top 3] vreg [lindex $y_top 4]]
+    # Track assignment. The common-mode nets and vreg lie between the two sides of the node
+    # pair in every channel.
+    set bottom_track [dict create p [lindex $y_bottom 0] sense [lindex $y_bottom 1] \
+        drive [lindex $y_bottom 2] n [lindex $y_bottom 3]]
+    set mid_track [dict create sp [lindex $y_mid 0] sense [lindex $y_mid 1] \
+        drive [lindex $y_mid 2] sn [lindex $y_mid 3]]
+    set top_track [dict create p [lindex $y_top 0] sense [lindex $y_top 1] \
+        vreg [lindex $y_top 2] drive [lindex $y_top 3] n [lindex $y_top 4]]
 
     # place and wire the columns
     set count [llength $columns]

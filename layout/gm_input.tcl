@@ -16,8 +16,9 @@ set gap 0.45
 set edge 1.2
 set track 0.45
 
-file mkdir build/layout
-cd build/layout
+set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+file mkdir $out_dir
+cd $out_dir
 file delete -force gm_input.mag
 load gm_input
 units microns
@@ -124,8 +125,9 @@ set width [expr {$x + $edge}]
 
 # row heights
 set y_vss 0.3
-set y_bottom [list [expr {$y_vss + 0.7}] [expr {$y_vss + 0.7 + $track}]]
-set y_n [expr {[lindex $y_bottom 1] + 0.5 - $n_bottom}]
+set y_bottom {}
+for {set i 0} {$i < 3} {incr i} {lappend y_bottom [expr {$y_vss + 0.7 + $i * $track}]}
+set y_n [expr {[lindex $y_bottom 2] + 0.5 - $n_bottom}]
 set y_mid {}
 for {set i 0} {$i < 4} {incr i} {lappend y_mid [expr {$y_n + $n_gate + 0.5 + $i * $track}]}
 set y_p [expr {[lindex $y_mid 3] + 0.5 - $p_gate}]
@@ -133,11 +135,12 @@ set y_top {}
 for {set i 0} {$i < 3} {incr i} {lappend y_top [expr {$y_p + $p_top + 0.3 + $i * $track}]}
 set y_vwell [expr {[lindex $y_top 2] + 0.75}]
 
-# track assignment
-set bottom_track [dict create outp [lindex $y_bottom 1] outn [lindex $y_bottom 0]]
+# Track assignment. A vss track under the NMOS row and the vreg track over the PMOS row
+# lie between the two outputs.
+set bottom_track [dict create outp [lindex $y_bottom 2] vss [lindex $y_bottom 1] outn [lindex $y_bottom 0]]
 set mid_track [dict create outp [lindex $y_mid 0] inp [lindex $y_mid 1] \
     inn [lindex $y_mid 2] outn [lindex $y_mid 3]]
-set top_track [dict create outn [lindex $y_top 0] outp [lindex $y_top 1] vreg [lindex $y_top 2]]
+set top_track [dict create outn [lindex $y_top 0] vreg [lindex $y_top 1] outp [lindex $y_top 2]]
 
 # place and wire the columns
 set count [llength $columns]
@@ -172,6 +175,7 @@ foreach column $columns x $centre {
     via via2 [lindex $d 0] $yd
     vwire metal2 [lindex $s 0] [expr {$y_vss - 0.15}] [lindex $s 1]
     via via1 [lindex $s 0] $y_vss
+    via via2 [lindex $s 0] [dict get $bottom_track vss]
 
     # PMOS drain and source up
     set d [dict get $p D]
