@@ -7,10 +7,12 @@ csa loop bench
 xnt vt vt vss vss sg13_lv_nmos w=0.3u l=2u
 xpt vt vt vreg vreg sg13_lv_pmos w=1.6u l=2u
 xpr pr pr vreg vreg sg13_lv_pmos w=5u l=0.2u
-xrs1 pr vnc vss rhigh w=0.5u l=8u
-xrs2 vnc vpc vss rhigh w=0.5u l=4.2u
-xnr1 vpc vt nr vss sg13_lv_nmos w=0.35u l=0.5u
+xrs1 pr vnt vss rhigh w=0.5u l=8u
+xrs2 vnt vpt vss rhigh w=0.5u l=4.2u
+xnr1 vpt vt nr vss sg13_lv_nmos w=0.35u l=0.5u
 xnr2 nr vt vss vss sg13_lv_nmos w=0.35u l=0.5u
+xfn vnt vnc vss rhigh w=0.5u l=100u
+xfp vpt vpc vss rhigh w=0.5u l=100u
 xdpc vpc vreg cap_cmim w=18u l=18u
 xdnc vnc vss cap_cmim w=18u l=18u
 xp sp pg vreg vreg sg13_lv_pmos w=80u l=0.2u ng=16
@@ -23,9 +25,10 @@ xsb pg sd pr vreg sg13_lv_pmos w=0.3u l=0.5u
 xsd sd vt vreg vreg sg13_lv_pmos w=0.15u l=30u
 xcsd sd vss cap_cmim w=14u l=14u
 xcf in out cap_cmim w=5.6u l=5.6u
-xres out rg in out sg13_lv_pmos w=0.15u l=4.5u
-xca out rg cap_cmim w=8u l=8u
-xcb rg vss cap_cmim w=8u l=8u
+xrr out rm vss rhigh w=0.5u l=255u
+xres rm rg in rm sg13_lv_pmos w=0.15u l=1.1u
+xca out rg cap_cmim w=5u l=5u
+xcb rg vss cap_cmim w=13.5u l=13.5u
 xrb rg vt vss vss sg13_lv_nmos w=0.15u l=30u
 .ends
 

@@ -8,7 +8,7 @@ LEVELS = ["biquad1", "biquad2", "shaper", "tuning", "linphaseshaper"]
 CODES = range(32)
 T_ENABLE = 1e-6
 T_LOCK = 25e-6
-T_SETTLED = 15e-6
+T_SETTLED = 20e-6
 VREG = 1.25
 REFERENCE_HZ = 5e6
 

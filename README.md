@@ -104,7 +104,7 @@ You need `ngspice`, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, s
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, which is the state of this first cut.
 
-The command benches (`locked`, `main`, `enc`, `linearity`) are in `measure/benches.py`. Each runs one ngspice session per corner and sample. At 27 C with `en` low it reads the master's gain at 5 MHz from a 2.6 us transient at a trial code, estimates the unity-gain frequency, and predicts the next code from the bank's slope, until the codes above and below 5 MHz are adjacent. It keeps the nearer of the two, which takes two to four transients. It then locks the loop at the corner temperature, for 25 us in `main` and 15 us in the others, which refuse a lock whose well bias still moved by more than 2 mV over its last 3 us. Then it measures with `vctrl` forced to its locked value. `main` also releases `vctrl` at enable from each end of the well range and takes the lock band from forced AC runs over the whole range.
+The command benches (`locked`, `main`, `enc`, `linearity`) are in `measure/benches.py`. Each runs one ngspice session per corner and sample. At 27 C with `en` low it reads the master's gain at 5 MHz from a 2.6 us transient at a trial code, estimates the unity-gain frequency, and predicts the next code from the bank's slope, until the codes above and below 5 MHz are adjacent. It keeps the nearer of the two, which takes two to four transients. It then locks the loop at the corner temperature, for 25 us in `main` and 20 us in the others, which refuse a lock whose well bias still moved by more than 2 mV over its last 3 us. Then it measures with `vctrl` forced to its locked value. `main` also releases `vctrl` at enable from each end of the well range and takes the lock band from forced AC runs over the whole range.
 
 The IP has no clocked logic. The trim code and `en` are static pins, so no logic bench or flow applies.
 

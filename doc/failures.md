@@ -38,8 +38,11 @@ Each entry gives what failed, its cause and the fix. Every figure comes from the
 | well_bias | At slow_cold the loop stopped at 321 mV of forward bias, short of the 0.4 V end, while the master needed 392 mV at code 0 (`tuning_loop`). With the OTA pulling fully down the bias reached only 367 to 372 mV at the three corners (deck of error_ota and well_bias). | The clamp was an NMOS follower on vctrl in weak inversion. Its gate-source voltage did not track the follower's PMOS, and it drew current far below 0.4 V, which the loop had to supply as an error. | A comparator against a 0.4 V divider tap cuts the OTA's pull-down through a switch in series with its cascode. The bias now stops at 404 to 405 mV at tt, slow_cold and fast_hot with 7 to 8 mV of relaxation ripple, and the comparator draws nothing from the loop below that. |
 | master_int | The locked corner is 44.2 MHz at slow_cold and 36.9 MHz at fast_hot, with the master on frequency (`locked`). | The master's 4-high stack gives a gm ratio to the unit that moves over process (R15), and its bank is rescaled at tt only. | Open. The master is rebuilt from eight of the unit's cells by construction. |
 | shaper | INL is 3.2 to 3.6 % over 1 to 12 fC (`linearity`), while the CSA alone stays within 1 %. | The shaper compresses the 213 mV single-ended step, from 16.5 mV/fC at 1 fC to 12.8 mV/fC at 12 fC. | Open. |
-| lock transient | With a 5 ns step limit the loop locked at 212.5 mV of forward bias, 13 mV above the 199.5 mV of a 2 ns limit, at tt. | The squarers' mean squares carry the integration error of too few points per reference cycle. | The lock keeps the 2 ns limit. The locked, enc and linearity benches stop the lock at 15 us and refuse a run whose bias moved by more than 2 mV over its last 3 us. |
+| lock transient | With a 5 ns step limit the loop locked at 212.5 mV of forward bias, 13 mV above the 199.5 mV of a 2 ns limit, at tt. | The squarers' mean squares carry the integration error of too few points per reference cycle. | The lock keeps the 2 ns limit. The locked, enc and linearity benches stop the lock at 20 us, since 15 us left 2.8 to 3.1 mV of drift at fast_hot and slow_cold, and refuse a run whose bias moved by more than 2 mV over its last 3 us. |
 | tuning | The tuning loop alone locked the master 1.98 % below 5 MHz at slow_cold and never entered its 1 % band (`tuning_loop`). | The master's output rests 57 mV below its input at slow_cold (37 mV at fast_hot), so the output buffer's tail sat at 0.185 V against 0.233 V in the input buffer, in triode, and the two buffers' gains differed. | Both buffers take their inputs through matched 1 pF MIM biased from the trip-point reference. The error is now -0.44 % and acquisition takes 7.8 us at slow_cold. |
 | gm_unit layout | The drawn unit coupled outp to outn by 48.6 fF and inn to outp by 16.2 fF, so biquad 1's node 2 carried 240 fF across its pair and no code reached 57.21 MHz (`biquad1`, extracted). | Complementary tracks ran side by side over the cell's 80 um. | The outputs meet on bars on opposite sides of the cell, with vss and vreg shields between complementary tracks. Every complementary coupling is now below 0.8 fF. |
 | cap_bank layout | The 10 um fixed plate fell under the MIM minimum at bases of 14 and 21 fF (six KLayout errors). | The plate's length scaled with the base at a fixed width. | The fixed plate is a square solved from the kit's area and edge terms, within 0.2 % of the base. |
 | master_int layout | The drawn master's outputs carried 150 and 127 fF of wiring, 55.6 fF of it between the two, and tt trimmed to code 6 in the whole chain (`locked`). | Output routes looped round the cell edge side by side. | The outputs run on two separated metal4 lines, with 2.9 fF between them, and the dummy gate loads are re-centred on the drawn wiring. |
+| csa | The main CSA gave 183 of 248 e- at tt, the PMOS reset alone 153 e- (`enc`). | The thin-oxide PMOS model carries 1.85 times thermal channel noise, and the reset's noise charge is sqrt(1.85 kT Cf) whatever its resistance. | The reset is 0.75 MOhm of rhigh in series with a 0.25 MOhm PMOS whose gate follows about an eighth of the output step. The CSA now gives 149 e- at tt. |
+| csa | The bias chain gave about 50 e- at tt (scratch `.noise`). | Cascode-gate noise reaches the input at gds/gm of the short input PMOS, and the string passed it up to 7 MHz. | 0.3 MOhm of rhigh ahead of each cascode decoupling capacitor. |
+| csa | A series reset with its PMOS gate at vss changed the decay by -9.5 % from 1 to 12 fC at tt (scratch `csa_loop` deck). | The PMOS conducts less as its drain-source voltage grows. | Its gate follows about an eighth of the output, and the change is now -0.24 to +0.65 %. |
