@@ -1,23 +1,27 @@
 * input transconductor
-* The CSA drives this stage single-ended, so its even-order term does not cancel
-* between the two sides. L = 0.75 um keeps the devices near square law, where an
-* N/P ratio cancels that term at every corner, and keeps their flicker noise low.
-* At 0.18 um the best ratio still left a 2 % mid-step bow at ss or ff.
-* PMOS at 2.63 times the NMOS width holds the mid-step bow of a 240 mV step from
-* 0.625 V within 1.3 % at tt, ss and ff over 0 to 0.4 V of well bias.
+* The CSA drives this stage single-ended, and node 1 carries about twice the input
+* step while its common mode falls with it. At full scale the falling side of node 1
+* reaches 0.35 V, where a long NMOS here leaves saturation and the units behind node 1
+* compress, so the 12 fC peak fell 10 % below the 1 fC gain.
+* The NMOS is at the kit's minimum length, whose threshold is the highest of the lv
+* devices (reverse short-channel effect). It stays saturated at the low drain and runs
+* in moderate inversion at the CSA's rest level, so its rise with the step offsets the
+* compression behind node 1. The PMOS keeps L = 0.75 um for flicker noise and carries
+* most of the gm, and its width was swept against the shaper's peaks from 1 to 12 fC.
+* With the short NMOS, gm follows the unit's across corners within 6 % (27 % before).
 .subckt gm_input inp inn outp outn vreg vwell vss
 
 * signal inverter from inp to outn
-xna1 outn inp vss vss sg13_lv_nmos w=0.52u l=0.75u ; two fingers give the unit's gm and unity DC gain
-xpa1 outn inp vreg vwell sg13_lv_pmos w=1.37u l=0.75u ; 2.63 times NMOS cancels the second-order term
-xna2 outn inp vss vss sg13_lv_nmos w=0.52u l=0.75u ; two fingers give the unit's gm and unity DC gain
-xpa2 outn inp vreg vwell sg13_lv_pmos w=1.37u l=0.75u ; 2.63 times NMOS cancels the second-order term
+xna1 outn inp vss vss sg13_lv_nmos w=0.268u l=0.13u ; minimum length keeps the drain saturated
+xpa1 outn inp vreg vwell sg13_lv_pmos w=2.01u l=0.75u ; 7.5 times NMOS width nulls the chain's bow
+xna2 outn inp vss vss sg13_lv_nmos w=0.268u l=0.13u
+xpa2 outn inp vreg vwell sg13_lv_pmos w=2.01u l=0.75u
 
 * signal inverter from inn to outp
-xnb1 outp inn vss vss sg13_lv_nmos w=0.52u l=0.75u ; two fingers give the unit's gm and unity DC gain
-xpb1 outp inn vreg vwell sg13_lv_pmos w=1.37u l=0.75u ; 2.63 times NMOS cancels the second-order term
-xnb2 outp inn vss vss sg13_lv_nmos w=0.52u l=0.75u ; two fingers give the unit's gm and unity DC gain
-xpb2 outp inn vreg vwell sg13_lv_pmos w=1.37u l=0.75u ; 2.63 times NMOS cancels the second-order term
+xnb1 outp inn vss vss sg13_lv_nmos w=0.268u l=0.13u
+xpb1 outp inn vreg vwell sg13_lv_pmos w=2.01u l=0.75u
+xnb2 outp inn vss vss sg13_lv_nmos w=0.268u l=0.13u
+xpb2 outp inn vreg vwell sg13_lv_pmos w=2.01u l=0.75u
 
 * common-mode feedforward loads
 * Loads and gain enhancement pair match the unit, so node 1 sees a unit's load.

@@ -46,3 +46,4 @@ Each entry gives what failed, its cause and the fix. Every figure comes from the
 | csa | The main CSA gave 183 of 248 e- at tt, the PMOS reset alone 153 e- (`enc`). | The thin-oxide PMOS model carries 1.85 times thermal channel noise, and the reset's noise charge is sqrt(1.85 kT Cf) whatever its resistance. | The reset is 0.75 MOhm of rhigh in series with a 0.25 MOhm PMOS whose gate follows about an eighth of the output step. The CSA now gives 149 e- at tt. |
 | csa | The bias chain gave about 50 e- at tt (scratch `.noise`). | Cascode-gate noise reaches the input at gds/gm of the short input PMOS, and the string passed it up to 7 MHz. | 0.3 MOhm of rhigh ahead of each cascode decoupling capacitor. |
 | csa | A series reset with its PMOS gate at vss changed the decay by -9.5 % from 1 to 12 fC at tt (scratch `csa_loop` deck). | The PMOS conducts less as its drain-source voltage grows. | Its gate follows about an eighth of the output, and the change is now -0.24 to +0.65 %. |
+| gm_input | The shaper's INL was 3.06 % at tt (`linearity`). | Node 1 of biquad 1 carries about twice the single-ended step and its common mode falls, so the L = 0.75 um NMOS of gm_input, with a 0.27 V threshold, left saturation at the peak. Its first N/P ratio had been chosen with its outputs held at a fixed voltage, which hid that swing. | A 0.268/0.13 um NMOS, whose 0.46 V threshold keeps it saturated and whose moderate-inversion expansion offsets the compression behind node 1, with a PMOS 7.5 times as wide, chosen against the shaper's peaks. INL is 1.72 % at tt and 0.51 % at slow_cold. At fast_hot it stays near 3.2 %, where node 1 to node 2 compresses by 5.7 %; ratios from 6 to 12 and a 0.5 um PMOS gave 2.87 to 3.07 % (scratch deck with the CSA pair). |
