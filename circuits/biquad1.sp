@@ -1,5 +1,5 @@
 * first biquad
-* Bessel pair f0 = 57.21 MHz, Q = 0.5219. Node 1 is the integrator node, node 2 the output.
+* f0 near 41 MHz and Q near 0.54 at the master's code. Node 1 is the integrator node, node 2 the output.
 .subckt biquad1 inp inn outp outn t4 t3 t2 t1 t0 vreg vwell vss
 
 * input transconductor into node 1
@@ -21,21 +21,21 @@ xcm2 outp outn outp outn vreg vwell vss cmfb size=1.42
 
 * dummy gate load
 * The unit's PMOS fingers serve as gate capacitors, so node 1 carries the same
-* non-MIM share as the busiest node.
-xdg1p vreg n1p vreg vwell sg13_lv_pmos w=46.24u l=0.36u ng=68
-xdg1n vreg n1n vreg vwell sg13_lv_pmos w=46.24u l=0.36u ng=68
+* non-MIM share as the master node and node 2 (54 to 57 % with the drawn wiring).
+xdg1p vreg n1p vreg vwell sg13_lv_pmos w=48.96u l=0.36u ng=72
+xdg1n vreg n1n vreg vwell sg13_lv_pmos w=48.96u l=0.36u ng=72
 
 * node capacitance
-* Each node is a fixed fraction of the master's node at every code (0.795 and 0.817),
-* fitted for a flat group delay with the units' output conductance and gate coupling.
-* About half of each node is gate, junction and wire capacitance, and the fixed MIM
-* makes up the rest at code 15.
-xbank1 n1p n1n t4 t3 t2 t1 t0 vreg vss cap_bank scale=0.795 base=14
-xbank2 outp outn t4 t3 t2 t1 t0 vreg vss cap_bank scale=0.817 base=21
+* Each node is a fixed fraction of the master's node at every code (1.004 and 1.104).
+* The drawn units put about 510 fF of gate, junction and wire capacitance on node 2,
+* so node 2 takes the least ratio that keeps its fixed part in step with the master,
+* with the smallest base plate and no separate buffer replica. Node 1 then sets Q
+* near 0.54 and the pair sits near 41 MHz at the master's code, and the second
+* biquad is fitted round it for the 40 MHz corner and a flat group delay.
+xbank1 n1p n1n t4 t3 t2 t1 t0 vreg vss cap_bank scale=1.007 base=9.2
+xbank2 outp outn t4 t3 t2 t1 t0 vreg vss cap_bank scale=1.108 base=6.4
 
 * buffer input replica, 20 fF scaled by 40/57.21
 xsq1p n1p vss cap_cmim w=3.0u l=3.0u ; 14.0 fF squarer buffer replica
 xsq1n n1n vss cap_cmim w=3.0u l=3.0u ; 14.0 fF squarer buffer replica
-xsq2p outp vss cap_cmim w=3.0u l=3.0u ; 14.0 fF squarer buffer replica
-xsq2n outn vss cap_cmim w=3.0u l=3.0u ; 14.0 fF squarer buffer replica
 .ends

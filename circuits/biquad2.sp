@@ -1,5 +1,5 @@
 * second biquad
-* Bessel pair f0 = 64.13 MHz, Q = 0.8055. Node 3 is the integrator node, node 4 the output.
+* f0 near 59 MHz and Q near 1.15, fitted round the first biquad. Node 3 is the integrator node, node 4 the output.
 .subckt biquad2 inp inn outp outn t4 t3 t2 t1 t0 vreg vwell vss
 
 * input unit into node 3
@@ -15,21 +15,24 @@ xfb outn outp n3p n3n vreg vwell vss gm_unit
 xdamp outn outp outp outn vreg vwell vss gm_unit
 
 * common-mode feedback, drive scaled with node capacitance
-xcm3 n3p n3n n3p n3n vreg vwell vss cmfb size=1.21
-xcm4 outp outn outp outn vreg vwell vss cmfb size=1.05
+xcm3 n3p n3n n3p n3n vreg vwell vss cmfb size=0.98
+xcm4 outp outn outp outn vreg vwell vss cmfb size=1.45
 
-* dummy gate load
-* The unit's PMOS fingers serve as gate capacitors, so node 3 carries the same
-* non-MIM share as the busiest node.
-xdg3p vreg n3p vreg vwell sg13_lv_pmos w=44.88u l=0.36u ng=66
-xdg3n vreg n3n vreg vwell sg13_lv_pmos w=44.88u l=0.36u ng=66
+* dummy gate loads
+* The unit's PMOS fingers serve as gate capacitors, so nodes 3 and 4 carry the same
+* non-MIM share as the master node and biquad 1 (about 54 %).
+xdg3p vreg n3p vreg vwell sg13_lv_pmos w=31.96u l=0.36u ng=47
+xdg3n vreg n3n vreg vwell sg13_lv_pmos w=31.96u l=0.36u ng=47
+xdg4p vreg outp vreg vwell sg13_lv_pmos w=25.84u l=0.36u ng=38
+xdg4n vreg outn vreg vwell sg13_lv_pmos w=25.84u l=0.36u ng=38
 
 * node capacitance
-* Each node is a fixed fraction of the master's node at every code (0.785 and 0.577,
-* node 4 counting the 50 fF load), fitted for a flat group delay. About half of each
-* node is gate, junction and wire capacitance, and the fixed MIM makes up the rest.
-xbank3 n3p n3n t4 t3 t2 t1 t0 vreg vss cap_bank scale=0.785 base=15
-xbank4 outp outn t4 t3 t2 t1 t0 vreg vss cap_bank scale=0.577 base=11
+* Each node is a fixed fraction of the master's node at every code (0.620 and 0.778,
+* node 4 counting the 50 fF load), fitted for a flat group delay of the whole shaper.
+* About half of each node is gate, junction and wire capacitance, and the fixed MIM
+* makes up the rest.
+xbank3 n3p n3n t4 t3 t2 t1 t0 vreg vss cap_bank scale=0.622 base=5.2
+xbank4 outp outn t4 t3 t2 t1 t0 vreg vss cap_bank scale=0.781 base=11.6
 
 * buffer input replica, 20 fF scaled by 40/64.13
 xsq3p n3p vss cap_cmim w=2.83u l=2.83u ; 12.5 fF squarer buffer replica

@@ -36,14 +36,14 @@ xpx2 outp outn vreg vwell sg13_lv_pmos w=0.72u l=8u     $ same as xpx1
 
 * dummy gate load
 * The unit's PMOS fingers serve as gate capacitors, so this node carries the same
-* non-MIM share (52 % with the buffer input) as every shaper node.
-xdgp vreg outp vreg vwell sg13_lv_pmos w=0.68u l=0.36u ng=1
-xdgn vreg outn vreg vwell sg13_lv_pmos w=0.68u l=0.36u ng=1
+* non-MIM share (54 % with the buffer input and the drawn wiring) as the shaper nodes.
+xdgp vreg outp vreg vwell sg13_lv_pmos w=29.24u l=0.36u ng=43
+xdgn vreg outn vreg vwell sg13_lv_pmos w=29.24u l=0.36u ng=43
 
 * trim bank
 * The bits are those of a C_unit node. The fixed part brings the node, buffer input
-* included, to 799 fF at code 15, where the unit's gm at tt gives 40 MHz.
-xbank outp outn t4 t3 t2 t1 t0 vreg vss cap_bank scale=1 base=36
+* and drawn wiring included, to 818 fF at code 15, where the master trims at tt.
+xbank outp outn t4 t3 t2 t1 t0 vreg vss cap_bank scale=1 base=21.8
 
 * next-stage replica
 xnext outp outn nextp nextn vreg vwell vss gm_unit

@@ -11,7 +11,7 @@ set bank2_cell cap_bank_node2
 # dummy gate loads on node 1 from circuits/biquad1.sp, finger width and count
 set dummy_w 0.68
 set dummy_l 0.36
-set dummy_fingers 68
+set dummy_fingers 72
 
 # buffer input replica plates from circuits/biquad1.sp
 set replica_w 3.0
@@ -272,13 +272,14 @@ foreach {cell node_p node_n} [list $bank1_cell n1p n1n $bank2_cell outp outn] {
 }
 
 
-# buffer input replicas between the banks
+# buffer input replicas between the banks, on node 1 only
 # Each top plate reaches its line on TopMetal1 and TopVia1. The bottom plates share
 # a metal5 spine that drops to the vss line below the lowest replica.
+set replica_nets {n1p n1n}
 set y_low [expr {$bank_y($bank1_cell) + [lindex $bank_box($bank1_cell) 3] + 6.0}]
 set x_replica [expr {$x_bank + 8.0}]
 set i 0
-foreach net {n1p n1n outp outn} {
+foreach net $replica_nets {
     set yc [expr {$y_low + 2.0 + $i * 6.0}]
     place $replica $x_replica $yc
     set yt [expr {$yc + 0.3}]
@@ -291,7 +292,7 @@ foreach net {n1p n1n outp outn} {
 }
 set spine [expr {$x_replica + $replica_w / 2.0 + 0.8}]
 rect metal5 [expr {$x_replica - 0.5}] [expr {$y_low - 1.5}] [expr {$spine + 0.5}] [expr {$y_low - 0.5}]
-rect metal5 [expr {$spine - 0.5}] [expr {$y_low - 1.5}] [expr {$spine + 0.5}] [expr {$y_low + 2.0 + 3 * 6.0}]
+rect metal5 [expr {$spine - 0.5}] [expr {$y_low - 1.5}] [expr {$spine + 0.5}] [expr {$y_low + 2.0 + ([llength $replica_nets] - 1) * 6.0}]
 rect metal5 [expr {[line vss] - 0.3}] [expr {$y_low - 1.5}] [expr {$x_replica - 0.5}] [expr {$y_low - 0.5}]
 rect via4 [expr {[line vss] - 0.12}] [expr {$y_low - 1.12}] [expr {[line vss] + 0.12}] [expr {$y_low - 0.88}]
 tap vss [expr {$y_low - 1.0}]

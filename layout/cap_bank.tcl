@@ -2,9 +2,9 @@
 
 # one cell for each scale and base in the netlists that place a drawn bank
 set banks {
-    cap_bank_master {1 36}
-    cap_bank_node1 {0.795 14}
-    cap_bank_node2 {0.817 21}
+    cap_bank_master {1 21.8}
+    cap_bank_node1 {1.007 9.2}
+    cap_bank_node2 {1.108 6.4}
 }
 
 # fixed plate constants from circuits/cap_bank.sp, fF per um2 of area and per um of edge

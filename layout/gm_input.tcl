@@ -1,13 +1,16 @@
 # input transconductor layout
 
 # device sizes from circuits/gm_input.sp
-set signal_l 0.75
-set signal_n 0.52
-set signal_p 1.37
-set load_l 1.2
+set signal_nl 0.13
+set signal_pl 0.75
+set signal_n 0.268
+set signal_p 2.01
+set load_nl 1.2
+set load_pl 1.2
 set load_n 0.3
 set load_p 0.6
-set gain_l 1.2
+set gain_nl 1.2
+set gain_pl 1.2
 set gain_n 0.3
 set gain_p 0.6
 
@@ -83,8 +86,8 @@ proc place {dev x y mirror} {
 
 # generate devices
 foreach kind {signal load gain} {
-    set dev(${kind}_n) [device sg13_lv_nmos [set ${kind}_n] [set ${kind}_l] top]
-    set dev(${kind}_p) [device sg13_lv_pmos [set ${kind}_p] [set ${kind}_l] bottom]
+    set dev(${kind}_n) [device sg13_lv_nmos [set ${kind}_n] [set ${kind}_nl] top]
+    set dev(${kind}_p) [device sg13_lv_pmos [set ${kind}_p] [set ${kind}_pl] bottom]
 }
 
 # Each column is one inverter finger: gate net, drain net, devices.

@@ -20,7 +20,7 @@ set master_sizes {
 # dummy gate loads on the outputs
 set dummy_pw 0.68
 set dummy_pl 0.36
-set dummy_fingers 1
+set dummy_fingers 43
 
 # next-stage load resistor
 set load_w 1
