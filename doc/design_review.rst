@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - serious
      - Superseded by R15 and R18.
      - ``gm_unit`` with ``master_ratio``, then ``f3db_mismatch``.
-     - Not built. The master is still the first cut's stack, which the corners work rebuilds.
+     - Superseded. The master is one cell of the unit (R15).
    * - R10
      - At lock the squarer difference carries a 10 MHz term that leaves 7 to 21 mV of ripple on ``vctrl``.
      - moderate
@@ -78,7 +78,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - serious
      - Each squarer is AC-coupled to its buffer through matched MIM with a common bias.
      - ``make records``: ``locked`` at tt with a bench-only 5 mV source at the master's input.
-     - Open. With the trim code held, the lock moved the corner by -0.06 % (transient, ``tuning_loop`` deck with the source added). In the ``locked`` record the trim search read the master's gain wrongly and chose code 31 (28.8 MHz), because the AC analysis of the whole chip gives the rail 4.2 kOhm at 400 kHz where a transient gives 114 Ohm once the operating point is not symmetric.
+     - Open. With the trim code held, the lock moved the corner by -0.06 % (transient, ``tuning_loop`` deck with the source added). The trim search now reads the master's gain from transients, since the whole chip's AC analysis misread it, and the record has not been rerun since.
    * - R12
      - ``settle_us`` compared each output with its own final value, so a node pair latched near a rail passed ``startup``.
      - serious
@@ -102,13 +102,13 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - serious
      - Every signal device of the unit is the master's device with eight times its fingers.
      - ``gm_unit`` with ``master_ratio``, then ``f3db_mismatch``.
-     - Not built. The master's bank is rescaled at tt only.
+     - Built. ``master_ratio`` is 8.000 at tt, slow_cold and fast_hot at 0, 0.2 and 0.4 V of well bias. Its sigma over 30 samples at tt is 2.65 %.
    * - R16
      - The first-cut shaper's output noise was 562 uV rms at tt, 65 % of it flicker noise.
      - serious
      - The unit's and the CMFB's sizes are chosen from a sweep of drift, noise and ratio sigma.
      - ``enc`` at every corner.
-     - Not built. ``enc`` prints the shares of the first-cut shaper.
+     - Flicker cut by area (the CMFB drive flicker fell from 254 to 57 uV in a scratch ``.noise``). ``enc`` gives 213 e- at tt, 225 at slow_cold and 232 at fast_hot, within 250 e- and over the 180 e- stretch.
    * - R17
      - With the bank's 2.5:1 span fast_hot trims to code 31 and slow_cold to code 1.
      - moderate
@@ -120,19 +120,19 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - serious
      - A stacked cell with the ratio by construction and as much area as the gate capacitance allows.
      - ``gm_unit`` with ``master_ratio``, then ``f3db_mismatch``.
-     - Not built.
+     - Built with a 0.36 um PMOS finger for area. The ratio sigma is 2.65 % at tt and 3.3 % at slow_cold, over the 2 % of the budget, since a longer NMOS drifts too far at fast_hot. Listed in ``signoff/pending``.
    * - R19
      - The shaper's thermal noise alone is 364 uV at tt, with the CMFF, gain-enhancement and CMFB devices above the signal inverters.
      - serious
      - Flicker made negligible by area, and the other devices held to half of the signal inverters' thermal noise power.
      - ``enc`` prints the shares of each device group.
-     - Not built. The shares of the first-cut shaper are in the README.
+     - The CMFF, gain-enhancement and CMFB thermal noise power is 0.49 of the signal inverters' (scratch ``.noise`` of the shaper, tt). The shaper alone gives 383 uV at tt, over the 300 uV target.
    * - R20
      - The 2.5:1 bank cannot give two codes of margin at the corners.
      - moderate
      - The fixed part of each node centres the spread, and the loop absorbs the last code step.
      - ``locked`` prints ``code`` and ``well_fb_mv``.
-     - Not built.
+     - The master trims tt to code 14, slow_cold near 1 to 2 and fast_hot to 27 to 31 in ``tuning_loop`` during the re-centring. The well limit now sits at 404 to 405 mV at every corner. The corners of the re-centred nodes are pending with ``f3db``.
    * - R21
      - If only the main CSA were AC-coupled to ``gm_input``'s trip point, 0.08 to 0.30 V of offset would reach the shaper.
      - moderate
@@ -156,6 +156,6 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - serious
      - Every shaper node and the master node carry the same non-MIM fraction.
      - The unit's sizing note, then ``locked`` at slow_cold and fast_hot.
-     - Not built.
+     - Built on the schematic, with each node within 1.6 points of the others at each corner (scratch node-capacitance deck). The drawn biquad 1 adds about 130 fF of wiring on node 1 and 190 fF on node 2, and the re-centring on it is not finished (``f3db`` pending).
 
 A short unit length helps R1 but hurts R6 and R9. The choice made for the unit is written in its netlist, and ``doc/failures.md`` records what was tried.

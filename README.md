@@ -12,7 +12,7 @@ linphaseshaper is the analog front end of one pixel of a photon-counting CT dete
         every pull-up PMOS well on vwell, every node a cap_bank on t4..t0
 ```
 
-Every block is a transistor netlist, and the whole chain trims, locks and shapes a 12 fC pulse at all three corners. At tt every row that the specification sets is met except ENC and linearity. The master's gm ratio to the shaper unit still moves over process, so the locked corner misses at slow_cold and fast_hot.
+Every block is a transistor netlist. The master integrator and biquad 1 are drawn in Magic and simulated extracted in every whole-chain row. The unit is eight master cells, so their gm ratio is 8 at every corner. The locked corner still misses, because the drawn biquad 1 carries more wiring capacitance than its schematic, and the node capacitances are not yet re-centred on it.
 
 ## Ports
 
@@ -45,62 +45,81 @@ Every block is a transistor netlist, and the whole chain trims, locks and shapes
 | circuits/master_int.sp | damped master integrator |
 | circuits/sq_buffer.sp, squarer.sp, loop_filter.sp, error_ota.sp, well_bias.sp, tuning.sp | tuning loop, with the reference coupled through matched MIM onto a trip-point bias |
 | circuits/linphaseshaper.sp | top |
+| layout/gm_unit.tcl, cap_bank.tcl, master_int.tcl | Magic scripts of the unit, the bank and the master integrator |
+| layout/gm_input.tcl, cmfb.tcl, biquad1.tcl | Magic scripts of biquad 1 and its own cells |
 
 ## Results
 
-Every figure below comes from the schematic, run by `signoff sim signoff/linphaseshaper.toml BENCH --corner tt,slow_cold,fast_hot --samples 0`. The mismatch rows (`f3db_mismatch`, `gm_no_latch`) are judged by `make check`. Rows that are not met are listed in `signoff/pending` with their reason.
+Unless a line says otherwise, each figure comes from `signoff sim signoff/linphaseshaper.toml BENCH --corner CORNER --samples 0`. The chain runs master_int and biquad1 extracted (capacitance only), and every other block from its schematic. The sources changed between runs, so a figure belongs to the run named with it. Rows that are not met are listed in `signoff/pending` with their reason, and `make check` judges every row, the mismatch rows included.
 
 | Row | Figure | Limit | tt | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|---|
-| f3db | locked.f3db_mhz | 37.6 to 42.4 MHz | 40.29 | 44.23 | 36.89 | pending |
-| group_delay | locked.gd_dev_pct | at most 5 % | 1.48 | 2.07 | 5.12 | pending |
-| lock | main.lock_us | at most 20 us | 0 | 24 | 24 | pending |
-| acquire (project) | main.acquire_us | at most 20 us | 5.0 | 24 | 24 | pending |
-| power | main.power_mw | at most 4 mW, tt | 3.90 | 2.38 | 6.13 | met |
-| pulse_typical | main.peak_mv | 150 to 260 mV, tt | 154.7 | 190.7 | 118.4 | met |
-| pulse_corners | main.peaking_ns | 10 to 25 ns | 17.5 | 16.8 | 18.2 | met |
-| enc | enc.enc_e | at most 250 e- | 270 | 248 | 336 | pending |
-| linearity | linearity.inl_pct | at most 2 % | 3.36 | 3.16 | 3.64 | pending |
-| regulator_pm | regulator.pm_deg | at least 45 deg | 89.5 | 89.5 | 90.0 | met |
-| csa_pm | csa_loop.pm_deg | at least 45 deg | 90.3 | 88.7 | 92.7 | met |
-| cmfb_pm | cmfb_loop.pm_deg | at least 45 deg | 84.0 | 96.6 | 69.3 | met |
-| startup | startup.settle_us | at most 20 us | 2.06 | 4.28 | 1.75 | met |
-| tuning_acquire (project) | tuning_loop.acquire_us | at most 20 us | 12.2 | 24 | 8.5 | pending |
-| model_agreement | model.agree_pct | at most 3 % | no run | no run | no run | pending, model not written |
+| f3db | locked.f3db_mhz | 37.6 to 42.4 MHz | 48.0 | | | pending |
+| group_delay | locked.gd_dev_pct | at most 5 % | 11.5 | | | pending |
+| power | main.power_mw | at most 4 mW, tt | 3.13 | | | |
+| pulse_typical | main.peak_mv | 150 to 260 mV, tt | 211.3 | | | |
+| pulse_corners | main.peaking_ns | 10 to 25 ns | 18.2 | | | |
+| enc | enc.enc_e | at most 250 e- | 213 | 225 | 232 | |
+| linearity | linearity.inl_pct | at most 2 % | 1.72 | 0.51 | 3.24 | pending |
+| cmfb_pm | cmfb_loop.pm_deg | at least 45 deg | | 79.9 | 68.5 | |
+| startup | startup.settle_us | at most 20 us | 1.78 | 3.26 | 1.65 | |
+| tuning_acquire (project) | tuning_loop.acquire_us | at most 20 us | 7.65 | 7.84 | 11.75 | |
+| master_ratio (project) | gm_unit.master_ratio, sigma over mean | at most 2 % | 2.65 (30 samples) | 3.3 (10) | 1.95 (10) | pending |
+| master_ugf (master_int) | master.ugf_err_pct | at most 6 % | 0.40 | | | |
+| biquad1_q (biquad1) | biquad1.q | 0.496 to 0.548 | 0.557 | 0.570 | 0.542 | pending |
 
-Over the 10 mismatch samples of `make check`, every sample of `locked` trims to code 31 and misses `f3db_mismatch`. The samples lock at 26.8 to 31.2 MHz at tt, 16.7 to 20.6 MHz at slow_cold and 35.6 to 39.0 MHz at fast_hot. Their trim search is misled by the AC analysis described under the records below. `master_dc_mv` reaches 112.6 mV at fast_hot (sample 8), above the 100 mV that R2 allows.
+Where to read each figure:
+- f3db and group_delay come from `locked` at tt, with the node values of the first re-centring. With biquad1 from its schematic the same run gave 43.8 MHz and 4.7 %.
+- power, pulse_typical and pulse_corners at tt come from the lock and pulse waveform that `main` wrote at tt, read with the bench's functions before its acquisition runs ended.
+- enc comes from `enc`. The fast_hot and first slow_cold runs stopped on the lock-settling check of a 15 us lock, and their figures were read from the runs' own noise and pulse files with the bench's functions. The lock now runs 20 us.
+- ENC shares at tt (e- rms): main CSA 149, dummy 48, rail 10.6, signal inverters 114, CMFF and gain-enhancement devices 73, CMFB 46.
+- linearity at fast_hot comes from the bench's own pulse files, read the same way after that run stopped on the settling check. The 12 fC peak is 199.8 mV at tt, 213.8 at slow_cold and 182.6 at fast_hot.
+- tuning_acquire comes from `tuning_loop` on the buffer-coupled loop. The master locks within -0.44 % (slow_cold), +0.10 % (tt) and +0.62 % (fast_hot) of the 5 MHz point of its own AC sweep.
+- startup comes from `startup` with the final CSA.
+- master_ratio comes from `gm_unit` with 30 samples at tt and 10 at the other corners. master_ratio is 8.000 at every corner without mismatch.
+- master_ugf and biquad1_q come from `signoff run signoff/master_int.toml` and `signoff run signoff/biquad1.toml`, extracted.
 
-The trim code and the locked well bias of `locked` are 13 and 198 mV at tt, 0 and 320 mV at slow_cold, and 31 and 70 mV at fast_hot. At slow_cold the well clamp stops the forward bias near 321 mV, short of the 0.4 V end. The master's DC output is below 0.01 mV at every corner without mismatch. The well ripple after lock is 0.75 mV at tt and the shaper's differential output before the pulse is 0.002 mV.
+The forward-bias limit of `well_bias` stops the well at 404 to 405 mV at all three corners, and it draws nothing from the loop below that (a deck of error_ota and well_bias).
 
-The `enc` bench splits the output noise of `.noise` into shares, each given in electrons:
+The noise figures are estimates from `.noise`, since ngspice's devices are silent in transient.
 
-| Share (e- rms) | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| main CSA | 161 | 152 | 191 |
-| dummy CSA and its low-pass | 51 | 34 | 76 |
-| regulator and bias | 9.7 | 9.6 | 10.4 |
-| shaper signal inverters | 150 | 132 | 197 |
-| CMFF loads and gain-enhancement pairs | 109 | 113 | 120 |
-| CMFB inverters | 97 | 84 | 129 |
-| rest of the shaper, tuning loop, bench | 13 | 5 | 18 |
-| total | 270 | 248 | 336 |
+The drawn blocks:
 
-The noise figures are estimates from `.noise`, since ngspice's devices are silent in transient. The output carries 2.65 uV per electron at tt.
+| Block | Area (um2) | Check |
+|---|---|---|
+| master_int | 11,426 | DRC, LVS and pex pass, planted well short caught by LVS |
+| biquad1 | 21,189 | DRC, LVS and pex pass |
 
-Three recorded runs at tt (`make records`) check the reference interface. With the reference's DC at 0.45 V and at 0.8 V the locked corner is 40.292 MHz, the same as at 0.625 V to five digits. With a bench-only 5 mV source at the master's input the run trims to code 31 and locks at 28.8 MHz. With the code held at 13 the same offset moves the lock by -0.06 % in a transient. The difference comes from the trim search, whose AC analysis misreads the master once the operating point is not symmetric (see `doc/failures.md`). This record is open.
+![master integrator](doc/master_int_layout.png) ![biquad 1](doc/biquad1_layout.png)
 
-With the first shaper node pair started at 1.25 V by `.ic`, the `startup` deck at tt still settled in 5.5 us, so the circuit recovers from that state. The planted case `startup_held_pair` holds that pair at the rail in the transient only, and `startup` then reports the whole window of 30 us.
+The largest node wiring after the redraw is 68 fF a side on the master's outputs, 133 fF on biquad 1's node 1 and 194 fF on its node 2, with at most 11.4 fF between the two sides of a pair. These are sums of the extracted capacitance.
+
+### Crossed corners
+
+The block benches were run once at crossed corners by `make crossings` (`signoff/crossings.toml`, outside CI). The regulator and CSA ran on the sources as of the transient trim search, gm_unit and cmfb_loop on the eight-cell unit before the final CSA and gm_input.
+
+| Bench, figure | slow_cold_3v6 (ss, 3.6 V, 10 C) | fast_hot_3v0 (ff, 3.0 V, 70 C) | ss, bcs passives, 27 C | ff, wcs passives, 27 C |
+|---|---|---|---|---|
+| regulator, pm_deg | 89.5 | 90.0 | 89.5 | 89.8 |
+| csa_loop, pm_deg | 89.0 | 92.9 | 92.4 | 92.0 |
+| csa_loop, tau_change_pct | -3.64 | -0.62 | -4.89 | 0.92 |
+| cmfb_loop, pm_deg | 73.5 | 64.0 | 68.5 | 69.5 |
+| gm_unit, gout_us | 2.69 | 6.44 | 2.72 | 6.34 |
+
+No block stopped working or missed a row at these corners. `tuning_loop` and `startup` were not run at the crossed corners.
 
 ## Use
 
-You need `ngspice`, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest and matplotlib, and `signoff`, the project's sign-off command, which must be on your PATH.
+You need `ngspice`, Magic, netgen and KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest and matplotlib, and `signoff`, the project's sign-off command, which must be on your PATH.
 
 | Command | What it does |
 |---|---|
 | `make` | the whole chain at tt: trim, lock and a 12 fC pulse, printing lock time, peak, peaking time and power |
 | `make sim BENCH=gm_unit CORNER=fast_hot` | one bench at one corner |
-| `make check` | the test command: pytest, then `signoff run signoff/linphaseshaper.toml` whole |
+| `make check` | the test command: pytest, the layouts, then `signoff run` on signoff/linphaseshaper.toml, master_int.toml and biquad1.toml |
 | `make records` | the three recorded `locked` runs at tt: master offset, reference DC at 0.45 and 0.8 V |
+| `make layout` | the drawn blocks from their Magic scripts, into build/layout |
+| `make crossings` | the block benches at the crossed corners, outside CI |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, which is the state of this first cut.
 
