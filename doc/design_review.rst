@@ -132,7 +132,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - moderate
      - The fixed part of each node centres the spread, and the loop absorbs the last code step.
      - ``locked`` prints ``code`` and ``well_fb_mv``.
-     - The master trims tt to code 14, slow_cold near 1 to 2 and fast_hot to 27 to 31 in ``tuning_loop`` during the re-centring. The well limit now sits at 404 to 405 mV at every corner. The corners of the re-centred nodes are pending with ``f3db``.
+     - With the extracted master and biquad 1 (a scratch copy of ``locked``) the codes are 14, 3 and 28 at tt, slow_cold and fast_hot, with 236, 202 and 305 mV of forward bias, at least 95 mV from either end. The well limit sits at 404 to 405 mV at every corner. The signed-off ``locked`` still runs biquad 1 from its schematic, see ``signoff/pending``.
    * - R21
      - If only the main CSA were AC-coupled to ``gm_input``'s trip point, 0.08 to 0.30 V of offset would reach the shaper.
      - moderate
@@ -156,6 +156,6 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - serious
      - Every shaper node and the master node carry the same non-MIM fraction.
      - The unit's sizing note, then ``locked`` at slow_cold and fast_hot.
-     - Built on the schematic, with each node within 1.6 points of the others at each corner (scratch node-capacitance deck). The drawn biquad 1 adds about 130 fF of wiring on node 1 and 190 fF on node 2, and the re-centring on it is not finished (``f3db`` pending).
+     - Built with the drawn wiring counted: the non-MIM fractions are 53.6 to 56.1 % of every node and the master at tt, and every node tracks the master within 0.4 % from code 0 to 31 (scratch sum of extracted and schematic capacitances). Node 2 needs 1.104 of the master node, since its unit gates and tracks alone exceed the first design's 0.817.
 
 A short unit length helps R1 but hurts R6 and R9. The choice made for the unit is written in its netlist, and ``doc/failures.md`` records what was tried.

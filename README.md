@@ -12,7 +12,7 @@ linphaseshaper is the analog front end of one pixel of a photon-counting CT dete
         every pull-up PMOS well on vwell, every node a cap_bank on t4..t0
 ```
 
-Every block is a transistor netlist. The master integrator and biquad 1 are drawn in Magic and simulated extracted in every whole-chain row. The unit is eight master cells, so their gm ratio is 8 at every corner. The locked corner still misses, because the drawn biquad 1 carries more wiring capacitance than its schematic, and the node capacitances are not yet re-centred on it.
+Every block is a transistor netlist. The master integrator and biquad 1 are drawn in Magic. The whole-chain rows simulate the master extracted, but their benches do not yet list biquad1 as a cell, so they still run biquad 1 from its schematic, while its node values were refitted for the drawn block. The unit is eight master cells, so their gm ratio is 8 at every corner.
 
 ## Ports
 
@@ -50,7 +50,7 @@ Every block is a transistor netlist. The master integrator and biquad 1 are draw
 
 ## Results
 
-Unless a line says otherwise, each figure comes from `signoff sim signoff/linphaseshaper.toml BENCH --corner CORNER --samples 0`. The chain runs master_int and biquad1 extracted (capacitance only), and every other block from its schematic. The sources changed between runs, so a figure belongs to the run named with it. Rows that are not met are listed in `signoff/pending` with their reason, and `make check` judges every row, the mismatch rows included.
+Unless a line says otherwise, each figure comes from `signoff sim signoff/linphaseshaper.toml BENCH --corner CORNER --samples 0`. The chain runs master_int extracted (capacitance only) and every other block, biquad 1 included, from its schematic, since the command benches do not list biquad1 among their cells. The sources changed between runs, so a figure belongs to the run named with it. Rows that are not met are listed in `signoff/pending` with their reason, and `make check` judges every row, the mismatch rows included.
 
 | Row | Figure | Limit | tt | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|---|
@@ -65,11 +65,13 @@ Unless a line says otherwise, each figure comes from `signoff sim signoff/linpha
 | startup | startup.settle_us | at most 20 us | 1.78 | 3.26 | 1.65 | |
 | tuning_acquire (project) | tuning_loop.acquire_us | at most 20 us | 7.65 | 7.84 | 11.75 | |
 | master_ratio (project) | gm_unit.master_ratio, sigma over mean | at most 2 % | 2.65 (30 samples) | 3.3 (10) | 1.95 (10) | pending |
-| master_ugf (master_int) | master.ugf_err_pct | at most 6 % | 0.40 | | | |
+| master_ugf (master_int) | master.ugf_err_pct | at most 6 % | 0.40 | | 4.18 (worst) | |
 | biquad1_q (biquad1) | biquad1.q | 0.496 to 0.548 | 0.557 | 0.570 | 0.542 | pending |
 
+After the refit every shaper node tracks the master within 0.4 % from code 0 to 31, and the non-MIM fractions are 54.0 % (node 1), 56.1 % (node 2), 53.6 % (node 3), 53.8 % (node 4) and 54.1 % (master) at tt, from a scratch sum of the extracted and schematic capacitances. Node 2 holds 1.104 of the master node where the first design had 0.817, because its unit gates and drawn tracks alone exceed that.
+
 Where to read each figure:
-- f3db and group_delay come from `locked` at tt, with the node values of the first re-centring. With biquad1 from its schematic the same run gave 43.8 MHz and 4.7 %.
+- f3db and group_delay come from `locked` at tt, with the node values refitted for the drawn biquad 1 but biquad 1 simulated from its schematic. A scratch copy of `locked` that includes the extracted biquad 1 gave 40.13 MHz and 1.40 % at tt (code 14, 236 mV of forward bias), 42.36 MHz and 3.69 % at slow_cold (code 3, 202 mV) and 39.27 MHz and 1.22 % at fast_hot (code 28, 305 mV).
 - power, pulse_typical and pulse_corners at tt come from the lock and pulse waveform that `main` wrote at tt, read with the bench's functions before its acquisition runs ended.
 - enc comes from `enc`. The fast_hot and first slow_cold runs stopped on the lock-settling check of a 15 us lock, and their figures were read from the runs' own noise and pulse files with the bench's functions. The lock now runs 20 us.
 - ENC shares at tt (e- rms): main CSA 149, dummy 48, rail 10.6, signal inverters 114, CMFF and gain-enhancement devices 73, CMFB 46.

@@ -47,3 +47,7 @@ Each entry gives what failed, its cause and the fix. Every figure comes from the
 | csa | The bias chain gave about 50 e- at tt (scratch `.noise`). | Cascode-gate noise reaches the input at gds/gm of the short input PMOS, and the string passed it up to 7 MHz. | 0.3 MOhm of rhigh ahead of each cascode decoupling capacitor. |
 | csa | A series reset with its PMOS gate at vss changed the decay by -9.5 % from 1 to 12 fC at tt (scratch `csa_loop` deck). | The PMOS conducts less as its drain-source voltage grows. | Its gate follows about an eighth of the output, and the change is now -0.24 to +0.65 %. |
 | gm_input | The shaper's INL was 3.06 % at tt (`linearity`). | Node 1 of biquad 1 carries about twice the single-ended step and its common mode falls, so the L = 0.75 um NMOS of gm_input, with a 0.27 V threshold, left saturation at the peak. Its first N/P ratio had been chosen with its outputs held at a fixed voltage, which hid that swing. | A 0.268/0.13 um NMOS, whose 0.46 V threshold keeps it saturated and whose moderate-inversion expansion offsets the compression behind node 1, with a PMOS 7.5 times as wide, chosen against the shaper's peaks. INL is 1.72 % at tt and 0.51 % at slow_cold. At fast_hot it stays near 3.2 %, where node 1 to node 2 compresses by 5.7 %; ratios from 6 to 12 and a 0.5 um PMOS gave 2.87 to 3.07 % (scratch deck with the CSA pair). |
+| master_int | With one dummy finger a side on the drawn master, tt trimmed to code 20 (`master`, extracted). | Cutting the dummies removed about 160 fF while the redrawn wiring added only 77 fF. | 43 fingers a side and a base of 21.8 fF bring tt back to code 15. |
+| biquad1 | Node 2 could not stay at 0.817 of the master node at every code. | Its unit gates and drawn tracks give a fixed part of 535 fF, more than 0.817 of the master's. | Node 2 takes 1.104 of the master node without its buffer replica, node 1 sets Q, and biquad 2 is refitted round it. biquad1_q then reads 0.557 at tt, over its 0.548 limit (pending). |
+| cap_bank layout | A fixed plate of 1.21 to 1.26 um lost its top-plate contact, and LVS found an unmatched top plate. | The plate was too small for the TopVia1 and its enclosure. | A 2 um plate at least (base 6.4 fF or more). |
+| gm_input layout | The resized gm_input failed LVS. | Its NMOS and PMOS now have different lengths, and the script drew one length. | Separate NMOS and PMOS lengths in layout/gm_input.tcl. |
