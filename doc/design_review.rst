@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and had only the requirements and the plan. A second round read the revised plan against the specification and checked the first transistor netlists. Each finding below has a failing case, a fix and the run that covers it. You can rerun a bench with ``signoff sim signoff/linphaseshaper.toml BENCH --corner CORNER --samples 0``. The last column says what that run showed on the schematic, and the README's results table gives every row's figure.
+The plan was reviewed before design work by reviewers who had no part in it and had only the requirements and the plan. A second round read the revised plan against the specification and checked the first transistor netlists. Each finding below has a failing case, a fix and the run that covers it. You can rerun a bench with ``signoff sim signoff/linphaseshaper.toml BENCH --corner CORNER --samples 0``. The last column says what that run showed, on the schematic with the master and biquad 1 extracted in the whole-chain benches, and the README's results table gives every row's figure.
 
 .. list-table::
    :header-rows: 1
@@ -18,13 +18,13 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - serious
      - Tuning range taken from kit sweeps. The unit's length and PMOS share are chosen so that drift plus a trim half-step stays within 70 % of the one-sided range at every corner.
      - ``gm_unit`` prints gm at 0, 0.2 and 0.4 V forward bias at 27 C and at the corner temperature. ``locked`` prints ``well_fb_mv``.
-     - gm moves -9 %/+11 % around 0.2 V at tt. ``locked`` at tt holds the well at 198 mV. The corner sweep in ``locked`` is listed in the README.
+     - gm moves -9.4 %/+11.2 % around 0.2 V at tt (``gm_unit``). ``locked`` holds the well at 197 mV at tt, 229 at slow_cold and 317 at fast_hot.
    * - R2
      - The master integrator had no differential DC path. Its offset with a DC gain of 56 puts the output on a rail in about a quarter of samples, and its one-finger gain-enhancement pair can latch.
      - serious
      - The master is damped by a fixed-ratio transconductor to a DC gain near 8.
      - ``locked`` prints ``master_dc_mv`` for every corner and sample.
-     - 0 mV without mismatch. A 5 mV offset at the master's input gave 29 mV at its output in the R11 run. The mismatch samples are in the sign-off run.
+     - 0 mV without mismatch. A 5 mV offset at the master's input gave 29.6 mV at its output in the R11 run. The mismatch samples are in the sign-off run.
    * - R3
      - Squarer standing-current mismatch gives a corner error of 8 Vov sigma_Vt / A^2, about 7 % at 100 mV amplitude.
      - serious
@@ -36,31 +36,31 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - serious
      - Identical buffers ahead of both squarers. Their input capacitance is mirrored as fixed MIM on every shaper node, scaled by 40 MHz / f0.
      - ``locked`` at tt with the squarers connected.
-     - 40.29 MHz at tt after the master's bank was rescaled (see ``doc/failures.md``).
+     - 39.28 MHz at tt (``locked``, master and biquad 1 extracted).
    * - R5
      - A CMFB inverter in every unit gives a node driven by 3.92 units nearly four times the common-mode loop gain of the tested unit.
      - serious
      - One CMFB inverter per node pair, sized for equal CMFB gm over node capacitance at all four nodes.
      - ``cmfb_loop`` breaks the loop at each node inside the whole shaper, with Middlebrook's double injection.
-     - Worst node 84.0 deg at tt, 96.6 at slow_cold, 69.3 at fast_hot.
+     - Worst node 73.6 deg at tt, 79.9 at slow_cold, 68.5 at fast_hot.
    * - R6
      - The CSA drives the shaper single-ended with a 120 mV common-mode step, so unequal N and P strength leaves the first transconductor's even-order term.
      - serious
      - Biquad 1 has its own input transconductor whose N/P ratio cancels the second-order term at the CSA's DC level.
      - ``gm_unit`` prints the input transconductor's bow for a 240 mV step. Then ``linearity``.
-     - Bow 0.19 % at tt. ``linearity`` is in the README.
+     - The bow reads 3.65 % at tt, an expansion chosen against the compression behind node 1 (``doc/failures.md``). ``linearity`` is in the README.
    * - R7
      - The CSA output rests at its input's trip point, so its upward swing is only 0.14 to 0.19 V at fast_hot against the 0.24 V that 12 fC needs.
      - serious
      - The input PMOS gate's DC is split off the input through MIM, so the ceiling is two saturation voltages below the rail.
      - ``csa_loop`` prints ``headroom_mv`` at the 12 fC peak.
-     - 96 mV at tt, 92 at slow_cold, 90 at fast_hot.
+     - 92 mV at tt, 87 at slow_cold, 85 at fast_hot.
    * - R8
      - The power and ENC budgets described two different designs.
      - moderate
      - C_unit set from ENC first, then currents from measured gm/I.
      - ``enc`` at every corner and ``main`` for power at tt.
-     - 3.90 mW at tt. ENC is in the README.
+     - 3.06 mW at tt (``main``). ENC is in the README.
    * - R9
      - A one-finger master has a gm sigma of about 2.3 %.
      - serious
@@ -72,13 +72,13 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - moderate
      - A loop filter pole between 0.5 and 1 MHz ahead of the error OTA.
      - ``main`` prints ``well_ripple_mv`` after lock.
-     - 0.75 mV at tt.
+     - 0.50 mV at tt (``main``).
    * - R11
      - The master's DC gain of 8 multiplies its input offset, and the squarers compare mean squares, so 5 mV of offset locks the shaper 7 % low.
      - serious
      - Each squarer is AC-coupled to its buffer through matched MIM with a common bias.
      - ``make records``: ``locked`` at tt with a bench-only 5 mV source at the master's input.
-     - Open. With the trim code held, the lock moved the corner by -0.06 % (transient, ``tuning_loop`` deck with the source added). The trim search now reads the master's gain from transients, since the whole chip's AC analysis misread it, and the record has not been rerun since.
+     - Built. With the source the search still trims to code 14, and the locked corner moves from 39.279 to 39.174 MHz, -0.27 % (``make records``, tt).
    * - R12
      - ``settle_us`` compared each output with its own final value, so a node pair latched near a rail passed ``startup``.
      - serious
@@ -90,7 +90,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - serious
      - ``main`` also releases ``vctrl`` from each end of the well range at enable and prints ``acquire_us``.
      - ``main`` at every corner, with the project row ``acquire`` (at most 20 us).
-     - 5.0 us at tt, from 0.4 V and from 0 V to 197.7 and 197.7 mV.
+     - 7.70 us at tt, from 0.4 V and from 0 V to 196.8 and 197.5 mV (``main``).
    * - R14
      - The reset's noise charge is sqrt(kT Cf), 106 e- after the peak fraction, and the dummy CSA adds the same.
      - serious
@@ -108,7 +108,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - serious
      - The unit's and the CMFB's sizes are chosen from a sweep of drift, noise and ratio sigma.
      - ``enc`` at every corner.
-     - Flicker cut by area (the CMFB drive flicker fell from 254 to 57 uV in a scratch ``.noise``). ``enc`` gives 213 e- at tt, 225 at slow_cold and 232 at fast_hot, within 250 e- and over the 180 e- stretch.
+     - Flicker cut by area (the CMFB drive flicker fell from 254 to 57 uV in a scratch ``.noise``). ``enc`` gives 212 e- at tt, 221 at slow_cold and 231 at fast_hot, within 250 e- and over the 180 e- stretch.
    * - R17
      - With the bank's 2.5:1 span fast_hot trims to code 31 and slow_cold to code 1.
      - moderate
@@ -132,7 +132,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - moderate
      - The fixed part of each node centres the spread, and the loop absorbs the last code step.
      - ``locked`` prints ``code`` and ``well_fb_mv``.
-     - With the extracted master and biquad 1 (a scratch copy of ``locked``) the codes are 14, 3 and 28 at tt, slow_cold and fast_hot, with 236, 202 and 305 mV of forward bias, at least 95 mV from either end. The well limit sits at 404 to 405 mV at every corner. The signed-off ``locked`` still runs biquad 1 from its schematic, see ``signoff/pending``.
+     - The codes are 14, 4 and 29 at tt, slow_cold and fast_hot, with 197, 229 and 317 mV of forward bias, at least 83 mV from either end (``locked``, master and biquad 1 extracted). The well limit sits at 404 to 405 mV at every corner.
    * - R21
      - If only the main CSA were AC-coupled to ``gm_input``'s trip point, 0.08 to 0.30 V of offset would reach the shaper.
      - moderate
@@ -150,12 +150,12 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - serious
      - ``frefp`` and ``frefn`` reach the master and its buffer through matched 1 pF MIM, biased from a self-biased unit on the tuned well.
      - ``make records``: ``locked`` at tt with the reference's DC at 0.45 V and at 0.8 V.
-     - 40.292 MHz at both levels, the same as at 0.625 V to five digits.
+     - 39.279 MHz at both levels, the same as at 0.625 V to five digits (``make records``, tt).
    * - R24
      - A shaper node at 50 % gate capacitance and a master at 10 % shift their ratio by about 4 % at slow_cold and fast_hot.
      - serious
      - Every shaper node and the master node carry the same non-MIM fraction.
      - The unit's sizing note, then ``locked`` at slow_cold and fast_hot.
-     - Built with the drawn wiring counted: the non-MIM fractions are 53.6 to 56.1 % of every node and the master at tt, and every node tracks the master within 0.4 % from code 0 to 31 (scratch sum of extracted and schematic capacitances). Node 2 needs 1.104 of the master node, since its unit gates and tracks alone exceed the first design's 0.817.
+     - Built with the drawn wiring counted: the non-MIM fractions are 53.6 to 56.1 % of every shaper node and 55 % of the master at tt, and the shaper nodes track one another within 0.4 % from code 0 to 31 (scratch sum of extracted and schematic capacitances). The master's fixed plate is 15.5 fF below the nodes' share, which centres the locked corner in its window (``doc/failures.md``): 39.28, 40.80 and 38.72 MHz at tt, slow_cold and fast_hot (``locked``).
 
 A short unit length helps R1 but hurts R6 and R9. The choice made for the unit is written in its netlist, and ``doc/failures.md`` records what was tried.

@@ -116,7 +116,7 @@ def band_from_sweep(fb_values, corners, merge=1e-3):
 def main():
     env, folder = prepare()
     wave = folder / "lock_wave.txt"
-    control = chain.trim_search() + chain.lock(env["SIGNOFF_TEMP"]) + [
+    control = chain.trim_search() + chain.lock(env["SIGNOFF_TEMP"], step=chain.PULSE_STEP) + [
         "let vdiff = v(outp) - v(outn)",
         "let isup = -i(vsup)",
         f"wrdata {wave.name} vfb vdiff isup",
@@ -190,6 +190,8 @@ def enc():
     pulse = folder / "pulse.txt"
     charge = 1e-15
     control = chain.trim_search() + chain.lock(env["SIGNOFF_TEMP"], chain.T_SETTLED) + chain.force() + [
+        "* ngspice's noise analysis runs only on the Sparse solver",
+        "option sparse",
         "noise v(outp,outn) idet dec 20 1k 2.5g 1",
         "setplot previous",
         "set filetype=binary",

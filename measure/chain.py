@@ -12,6 +12,11 @@ T_SETTLED = 20e-6
 VREG = 1.25
 REFERENCE_HZ = 5e6
 
+# transient step limit, 50 points a reference cycle with trapezoidal integration
+STEP = "4n"
+# finer step where a pulse is read inside the lock transient
+PULSE_STEP = "2n"
+
 # probes of the master integrator and the shaper input
 MASTER_OUT_DC = "v(xdut.xtuning.mastp) - v(xdut.xtuning.mastn)"
 MASTER_IN_DIFF = "v(xdut.xtuning.mip) - v(xdut.xtuning.min)"
@@ -87,7 +92,7 @@ def netlist(env, charge_fc=12.0, t_pulse=21e-6, reference_dc=0.625, master_offse
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
 {included}
-.option method=gear reltol=1e-4
+.option method=trap reltol=1e-4
 
 * supply and references
 vsup nsup 0 dc {{vdd}}
@@ -165,7 +170,7 @@ def trim_search():
         body += [f"if $code = {code}", set_code(code), "end"]
     body += [
         "* gain at 5 MHz over whole cycles",
-        f"tran 2n {TRIM_STOP:g}",
+        f"tran {STEP} {TRIM_STOP:g}",
         f"let vin = {MASTER_IN_DIFF}",
         f"let vout = {MASTER_OUT_DC}",
         f"meas tran in_rms rms vin from={TRIM_SETTLE:g} to={TRIM_STOP:g}",
@@ -222,7 +227,7 @@ def trim_search():
     return lines
 
 
-def lock(temp, t_stop=T_LOCK, step="2n"):
+def lock(temp, t_stop=T_LOCK, step=STEP):
     """Control lines of the lock transient at the corner temperature.
 
     The well bias is averaged over the last microsecond and over the one
@@ -272,7 +277,7 @@ def well_ends():
     ]
 
 
-def acquire(name, vctrl_expr, t_stop=T_LOCK, step="2n"):
+def acquire(name, vctrl_expr, t_stop=T_LOCK, step=STEP):
     """Control lines of one lock transient with vctrl released from a forced start at enable."""
     return [
         f"alter vforce dc={vctrl_expr}",

@@ -12,7 +12,7 @@ linphaseshaper is the analog front end of one pixel of a photon-counting CT dete
         every pull-up PMOS well on vwell, every node a cap_bank on t4..t0
 ```
 
-Every block is a transistor netlist. The master integrator and biquad 1 are drawn in Magic. The whole-chain rows simulate the master extracted, but their benches do not yet list biquad1 as a cell, so they still run biquad 1 from its schematic, while its node values were refitted for the drawn block. The unit is eight master cells, so their gm ratio is 8 at every corner.
+Every block is a transistor netlist. The master integrator and biquad 1 are drawn in Magic, and every whole-chain bench simulates both extracted (capacitance only). The unit is eight master cells, so their gm ratio is 8 at every corner.
 
 ## Ports
 
@@ -50,36 +50,46 @@ Every block is a transistor netlist. The master integrator and biquad 1 are draw
 
 ## Results
 
-Unless a line says otherwise, each figure comes from `signoff sim signoff/linphaseshaper.toml BENCH --corner CORNER --samples 0`. The chain runs master_int extracted (capacitance only) and every other block, biquad 1 included, from its schematic, since the command benches do not list biquad1 among their cells. The sources changed between runs, so a figure belongs to the run named with it. Rows that are not met are listed in `signoff/pending` with their reason, and `make check` judges every row, the mismatch rows included.
+Unless a line says otherwise, each figure comes from `signoff sim signoff/linphaseshaper.toml BENCH --corner CORNER --samples 0` on these sources. The chain runs master_int and biquad1 extracted (capacitance only) and every other block from its schematic. Rows that are not met are listed in `signoff/pending` with their reason, and `make check` judges every row, the mismatch rows included.
 
 | Row | Figure | Limit | tt | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|---|
-| f3db | locked.f3db_mhz | 37.6 to 42.4 MHz | 48.0 | | | pending |
-| group_delay | locked.gd_dev_pct | at most 5 % | 11.5 | | | pending |
-| power | main.power_mw | at most 4 mW, tt | 3.13 | | | |
-| pulse_typical | main.peak_mv | 150 to 260 mV, tt | 211.3 | | | |
-| pulse_corners | main.peaking_ns | 10 to 25 ns | 18.2 | | | |
-| enc | enc.enc_e | at most 250 e- | 213 | 225 | 232 | |
-| linearity | linearity.inl_pct | at most 2 % | 1.72 | 0.51 | 3.24 | pending |
-| cmfb_pm | cmfb_loop.pm_deg | at least 45 deg | | 79.9 | 68.5 | |
-| startup | startup.settle_us | at most 20 us | 1.78 | 3.26 | 1.65 | |
-| tuning_acquire (project) | tuning_loop.acquire_us | at most 20 us | 7.65 | 7.84 | 11.75 | |
+| f3db | locked.f3db_mhz | 37.6 to 42.4 MHz | 39.28 | 40.80 | 38.72 | met |
+| f3db_mismatch | locked.f3db_mhz, 10 samples | 37.6 to 42.4 MHz | 36.28 to 40.49, 1 out | 37.26 to 42.82, 3 out | 36.25 to 39.98, 1 out | pending |
+| group_delay | locked.gd_dev_pct | at most 5 % | 1.55 | 3.69 | 1.35 | met |
+| lock | main.lock_us | at most 20 us | 0 | 0 | 2.55 | met |
+| acquire (project) | main.acquire_us | at most 20 us | 7.70 | 6.37 | 10.94 | met |
+| power | main.power_mw | at most 4 mW, tt | 3.06 | | | met |
+| pulse_typical | main.peak_mv | 150 to 260 mV, tt | 202.0 | | | met |
+| pulse_corners | main.peaking_ns | 10 to 25 ns | 19.2 | 19.6 | 18.6 | met |
+| enc | enc.enc_e | at most 250 e- | 212 | 221 | 231 | met |
+| linearity | linearity.inl_pct | at most 2 % | 1.38 | 0.20 | 2.87 | pending |
+| regulator_pm | regulator.pm_deg | at least 45 deg | 89.5 | 89.5 | 90.0 | met |
+| csa_pm | csa_loop.pm_deg | at least 45 deg | 91.8 | 90.0 | 94.6 | met |
+| cmfb_pm | cmfb_loop.pm_deg | at least 45 deg | 73.6 | 79.9 | 68.5 | met |
+| startup | startup.settle_us | at most 20 us | 1.95 | 3.18 | 1.67 | met |
+| tuning_acquire (project) | tuning_loop.acquire_us | at most 20 us | 7.64 | 6.43 | 10.73 | met |
 | master_ratio (project) | gm_unit.master_ratio, sigma over mean | at most 2 % | 2.65 (30 samples) | 3.3 (10) | 1.95 (10) | pending |
-| master_ugf (master_int) | master.ugf_err_pct | at most 6 % | 0.40 | | 4.18 (worst) | |
+| master_ugf (master_int) | master.ugf_err_pct | at most 6 % | 0.24 | 0.12 | 2.90 | met |
 | biquad1_q (biquad1) | biquad1.q | 0.496 to 0.548 | 0.557 | 0.570 | 0.542 | pending |
 
-After the refit every shaper node tracks the master within 0.4 % from code 0 to 31, and the non-MIM fractions are 54.0 % (node 1), 56.1 % (node 2), 53.6 % (node 3), 53.8 % (node 4) and 54.1 % (master) at tt, from a scratch sum of the extracted and schematic capacitances. Node 2 holds 1.104 of the master node where the first design had 0.817, because its unit gates and drawn tracks alone exceed that.
+The stretch rows, which gate nothing, miss: f3db_stretch at fast_hot (38.72 against 38.8 MHz) and enc_stretch (180 e-) at every corner.
+
+The locked corner sits 2.9 % or more inside its window at every corner: the codes are 14, 4 and 29 at tt, slow_cold and fast_hot, with 197, 229 and 317 mV of forward bias. The chain read 5.5 % higher at slow_cold than at tt for the same master, with more group-delay deviation, so the master's fixed plate is 15.5 fF below the shaper nodes' share. That moved the corner by -2.1 % at tt, -3.6 % at slow_cold and -1.4 % at fast_hot, more where the code is low (see doc/failures.md).
+
+The shaper nodes track one another within 0.4 % from code 0 to 31, and their non-MIM fractions are 54.0 % (node 1), 56.1 % (node 2), 53.6 % (node 3) and 53.8 % (node 4) at tt, from a scratch sum of the extracted and schematic capacitances. The master node carries 55 % with its smaller plate. Node 2 holds 1.104 of the master's share where the first design had 0.817, because its unit gates and drawn tracks alone exceed that.
 
 Where to read each figure:
-- f3db and group_delay come from `locked` at tt, with the node values refitted for the drawn biquad 1 but biquad 1 simulated from its schematic. A scratch copy of `locked` that includes the extracted biquad 1 gave 40.13 MHz and 1.40 % at tt (code 14, 236 mV of forward bias), 42.36 MHz and 3.69 % at slow_cold (code 3, 202 mV) and 39.27 MHz and 1.22 % at fast_hot (code 28, 305 mV).
-- power, pulse_typical and pulse_corners at tt come from the lock and pulse waveform that `main` wrote at tt, read with the bench's functions before its acquisition runs ended.
-- enc comes from `enc`. The fast_hot and first slow_cold runs stopped on the lock-settling check of a 15 us lock, and their figures were read from the runs' own noise and pulse files with the bench's functions. The lock now runs 20 us.
-- ENC shares at tt (e- rms): main CSA 149, dummy 48, rail 10.6, signal inverters 114, CMFF and gain-enhancement devices 73, CMFB 46.
-- linearity at fast_hot comes from the bench's own pulse files, read the same way after that run stopped on the settling check. The 12 fC peak is 199.8 mV at tt, 213.8 at slow_cold and 182.6 at fast_hot.
-- tuning_acquire comes from `tuning_loop` on the buffer-coupled loop. The master locks within -0.44 % (slow_cold), +0.10 % (tt) and +0.62 % (fast_hot) of the 5 MHz point of its own AC sweep.
-- startup comes from `startup` with the final CSA.
-- master_ratio comes from `gm_unit` with 30 samples at tt and 10 at the other corners. master_ratio is 8.000 at every corner without mismatch.
+- f3db, group_delay, the codes and the forward bias come from `locked`. f3db_mismatch comes from `signoff sim signoff/linphaseshaper.toml locked --corner CORNER --samples 10` at each corner. Over those samples the group-delay deviation reads up to 6.9 % at tt, 10.4 % at slow_cold and 5.2 % at fast_hot, In sample 1 at tt, the one whose curve was read, it comes from a doublet below 1 MHz: the delay is 9.30 ns at 100 kHz and 9.65 ns at 1 MHz. The group_delay row holds the nominal circuit only. Two fast_hot samples lock at the well limit, at codes 30 and 31.
+- lock, acquire, power, pulse_typical and pulse_corners come from `main`. The 12 fC peak is 202.0 mV at tt, 214.8 at slow_cold and 185.4 at fast_hot, and the power is 1.84 mW at slow_cold and 5.25 mW at fast_hot (the row holds at tt only).
+- enc comes from `enc`. ENC shares at tt (e- rms): main CSA 149, dummy 49, rail 10.4, signal inverters 94, CMFF and gain-enhancement devices 63, CMFB 39, other shaper devices 76, tuning loop 4.0.
+- linearity comes from `linearity`. The 12 fC peak is 199.7 mV at tt, 212.3 at slow_cold and 183.6 at fast_hot.
+- regulator_pm, csa_pm, cmfb_pm, startup, tuning_acquire and the block figures come from one `signoff sim signoff/linphaseshaper.toml regulator csa_loop cmfb_loop gm_unit tuning_loop startup --corner CORNER --samples 0` at each corner. The master locks within +0.10 % (tt), -0.41 % (slow_cold) and +0.56 % (fast_hot) of the 5 MHz point of its own AC sweep (`tuning_loop`).
+- master_ratio comes from `gm_unit` with 30 samples at tt and 10 at the other corners, run before the change of solver below. master_ratio is 8.000 at every corner without mismatch.
 - master_ugf and biquad1_q come from `signoff run signoff/master_int.toml` and `signoff run signoff/biquad1.toml`, extracted.
+- `make records` at tt: with the reference's DC at 0.45 V and at 0.8 V the locked corner is 39.279 MHz, the same as at 0.625 V to five digits; a 5 mV source at the master's input moves it to 39.174 MHz, -0.27 %.
+
+The whole-chain benches integrate with the trapezoidal rule at steps of at most 4 ns (2 ns in `main`'s lock, which carries its pulse). Every bench runs ngspice's KLU solver with `rshunt=1e12`, 1 pA/V from every node to ground. That settles the bottom plates of open bank bits at the 0 V that their switches' leakage gives, where KLU alone stopped on a pseudo-transient operating point. `enc` switches to the Sparse solver for its noise run, which KLU does not support.
 
 The forward-bias limit of `well_bias` stops the well at 404 to 405 mV at all three corners, and it draws nothing from the loop below that (a deck of error_ota and well_bias).
 
@@ -90,7 +100,7 @@ The drawn blocks:
 | Block | Area (um2) | Check |
 |---|---|---|
 | master_int | 11,426 | DRC, LVS and pex pass, planted well short caught by LVS |
-| biquad1 | 21,189 | DRC, LVS and pex pass |
+| biquad1 | 20,948 | DRC, LVS and pex pass |
 
 ![master integrator](doc/master_int_layout.png) ![biquad 1](doc/biquad1_layout.png)
 
@@ -129,4 +139,4 @@ The command benches (`locked`, `main`, `enc`, `linearity`) are in `measure/bench
 
 The IP has no clocked logic. The trim code and `en` are static pins, so no logic bench or flow applies.
 
-`.ci/run` took 2957 s on 8 cores in its last run here, in a fresh clone with an empty HOME, most of it the 33 runs of `locked` (about 7 minutes each) and the three of `linearity` (about 25 minutes each). This is a benchmark, not a timed test. It ended in `SIGNOFF OPEN` with the planted case `startup_held_pair` caught.
+`.ci/run` took 4647 s on 8 cores in its last recorded run, in a fresh clone with an empty HOME, on the Sparse solver and with biquad 1 still simulated from its schematic in the chain. Most of it is the 33 runs of `locked`, one for each corner and mismatch sample; one of them takes about 3.5 minutes alone with KLU and trapezoidal steps of at most 4 ns, 9 minutes with Gear steps of 2 ns, and 16 minutes on Sparse. This is a benchmark, not a timed test. That run passed; its log was not kept.

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry gives what failed, its cause and the fix. Every figure comes from the schematic, from the bench that the entry names, run with `signoff sim signoff/linphaseshaper.toml BENCH --corner CORNER --samples 0`, or from a single-block ngspice deck where no bench is named.
+Each entry gives what failed, its cause and the fix. Every figure comes from the schematic, with the drawn master and biquad 1 extracted in the whole-chain benches once they were drawn, from the bench that the entry names, run with `signoff sim signoff/linphaseshaper.toml BENCH --corner CORNER --samples 0`, or from a single-block ngspice deck where no bench is named.
 
 | Block | Failure | Cause | Fix |
 |---|---|---|---|
@@ -51,3 +51,11 @@ Each entry gives what failed, its cause and the fix. Every figure comes from the
 | biquad1 | Node 2 could not stay at 0.817 of the master node at every code. | Its unit gates and drawn tracks give a fixed part of 535 fF, more than 0.817 of the master's. | Node 2 takes 1.104 of the master node without its buffer replica, node 1 sets Q, and biquad 2 is refitted round it. biquad1_q then reads 0.557 at tt, over its 0.548 limit (pending). |
 | cap_bank layout | A fixed plate of 1.21 to 1.26 um lost its top-plate contact, and LVS found an unmatched top plate. | The plate was too small for the TopVia1 and its enclosure. | A 2 um plate at least (base 6.4 fF or more). |
 | gm_input layout | The resized gm_input failed LVS. | Its NMOS and PMOS now have different lengths, and the script drew one length. | Separate NMOS and PMOS lengths in layout/gm_input.tcl. |
+| whole-chain benches | The locked corner read 48.0 MHz and 11.5 % of group-delay deviation at tt (`locked`). | The command benches listed their cells without biquad1, so the chain ran biquad 1 from its schematic, while its node values had been refitted for the drawn block's wiring. | biquad1 is in the cell list of `locked`, `main`, `enc` and `linearity`. `locked` reads 40.13 MHz and 1.40 % at tt with the extracted biquad 1. |
+| whole-chain benches | A `locked` run took 16 minutes alone at tt, and the 33 runs of `f3db` and `f3db_mismatch` held CI over an hour. | Half of each time step went to the Sparse solver's factorisation of the extracted chain. | The KLU solver: 8.5 minutes a run. |
+| whole-chain benches | With KLU the forced operating point read 40.57 MHz at tt where Sparse read 40.13, and at slow_cold the lock transient's operating point failed. | KLU flags the high-impedance nodes (the bottom plates of open bank bits, the CSA's reset gate bias) as singular, so gmin and source stepping failed and the pseudo-transient fallback stopped with the open bits' plates at 0.6 V instead of the 0 V that their switches' leakage gives. | `rshunt=1e12`, 1 pA/V on every node. KLU then converges by gmin stepping, and `locked` reads 40.13 MHz at tt as Sparse does. |
+| master_int | With the extracted biquad 1 the locked corner was 42.33 MHz at slow_cold, 0.16 % inside the 42.4 MHz limit, while fast_hot read 39.27 and tt 40.13 (`locked`). | The chain reads about 5.5 % higher at slow_cold than at tt, with 3.6 % of group-delay deviation, while the master locks within 0.5 %, so the slaves' shape and damping most likely move with process; this was not traced further. | The master's fixed plate is 6.3 fF instead of 21.8 fF. A fixed 15.5 fF is a larger share of the node at the low codes where slow corners trim. `locked` reads 39.28 / 40.80 / 38.72 MHz at tt / slow_cold / fast_hot (codes 14 / 4 / 29), 2.9 % or more inside the window. |
+| biquad1 | A node 1 large enough to bring biquad1_q under 0.548 at slow_cold raised the chain's group-delay deviation to 5.6 to 6.4 % at tt (scratch fit during the node refit, shaper AC with the drawn biquad 1). | A larger node 1 lowers biquad 1's f0 with its Q, and biquad 2 alone could not restore the flat delay. | Not taken; node 1 stays at 1.004 of the master's share. |
+| biquad1 | biquad1_q stayed at 0.557 at tt, over its 0.548 limit (`signoff run signoff/biquad1.toml`, extracted). | Q is set by node 2 over node 1 and the two damping units, and node 2 cannot shrink below its 535 fF of fixed gate and track capacitance. | Tried in a scratch AC deck of the shaper with the extracted biquad 1 at tt (code 14, 197 mV of forward bias), whose baseline reads 38.73 MHz and 1.65 %. An eighth of a unit more damping on node 2 brings Q to 0.523 (0.549 in the same deck before), but the shaper falls to 35.9 MHz with 6.6 % of group-delay deviation. Refitting biquad 2 gave 4.4 % at best with node 4 alone, and 1.13 % with node 3 raised 34 %, where the corner is 33.4 MHz; the master would then need 14 % less capacitance, which only its dummy gates could give, against the equal non-MIM share of R24. Kept as drawn, pending. |
+| enc | The `enc` bench stopped with "Noise simulation is not (yet) supported with 'option KLU'". | ngspice's noise analysis runs only on the Sparse solver. | The bench switches to Sparse (`option sparse`) after the lock and before the noise run. |
+| lock transient | A `locked` run still took 8.5 minutes on KLU, so CI ran about an hour. | Gear integration damps the 5 MHz reference by an amount that grows with the step, which is why the lock had needed a 2 ns limit (the lock transient entry above). | Trapezoidal integration with a 4 ns limit, in the trim search too. At tt a scratch copy of `locked` trims through the same codes with unity-gain estimates within 0.006 %, locks at 196.76 mV against 196.77 and reads 39.278 MHz against 39.279, in 3.5 minutes. `main` keeps 2 ns in the lock transient that carries its pulse. |
