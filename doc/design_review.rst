@@ -102,7 +102,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - serious
      - Every signal device of the unit is the master's device with eight times its fingers.
      - ``gm_unit`` with ``master_ratio``, then ``f3db_mismatch``.
-     - Built. ``master_ratio`` is 8.000 at tt, slow_cold and fast_hot at 0, 0.2 and 0.4 V of well bias. Its sigma over 30 samples at tt is 2.65 %.
+     - Built. ``master_ratio`` is 8.000 at tt, slow_cold and fast_hot at 0, 0.2 and 0.4 V of well bias. Its sigma over mean is 1.86 % over 30 samples at tt (``gm_unit`` in the sign-off run).
    * - R16
      - The first-cut shaper's output noise was 562 uV rms at tt, 65 % of it flicker noise.
      - serious
@@ -120,7 +120,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - serious
      - A stacked cell with the ratio by construction and as much area as the gate capacitance allows.
      - ``gm_unit`` with ``master_ratio``, then ``f3db_mismatch``.
-     - Built with a 0.36 um PMOS finger for area. The ratio sigma is 2.65 % at tt and 3.3 % at slow_cold, over the 2 % of the budget, since a longer NMOS drifts too far at fast_hot. Listed in ``signoff/pending``.
+     - Built with a 0.36 um PMOS finger for area. The ratio sigma is 1.86 % at tt and 2.87 % at slow_cold (``gm_unit`` in the sign-off run), over the 2 % of the budget at slow_cold, since a longer NMOS drifts too far at fast_hot. Listed in ``signoff/pending``.
    * - R19
      - The shaper's thermal noise alone is 364 uV at tt, with the CMFF, gain-enhancement and CMFB devices above the signal inverters.
      - serious

@@ -69,7 +69,7 @@ Unless a line says otherwise, each figure comes from `signoff sim signoff/linpha
 | cmfb_pm | cmfb_loop.pm_deg | at least 45 deg | 73.6 | 79.9 | 68.5 | met |
 | startup | startup.settle_us | at most 20 us | 1.95 | 3.18 | 1.67 | met |
 | tuning_acquire (project) | tuning_loop.acquire_us | at most 20 us | 7.64 | 6.43 | 10.73 | met |
-| master_ratio (project) | gm_unit.master_ratio, sigma over mean | at most 2 % | 2.65 (30 samples) | 3.3 (10) | 1.95 (10) | pending |
+| master_ratio (project) | gm_unit.master_ratio, sigma over mean | at most 2 % | 1.86 (30 samples) | 2.87 (10) | 1.62 (10) | met at tt, pending at slow_cold |
 | master_ugf (master_int) | master.ugf_err_pct | at most 6 % | 0.24 | 0.12 | 2.90 | met |
 | biquad1_q (biquad1) | biquad1.q | 0.496 to 0.548 | 0.557 | 0.570 | 0.542 | pending |
 
@@ -85,7 +85,7 @@ Where to read each figure:
 - enc comes from `enc`. ENC shares at tt (e- rms): main CSA 149, dummy 49, rail 10.4, signal inverters 94, CMFF and gain-enhancement devices 63, CMFB 39, other shaper devices 76, tuning loop 4.0.
 - linearity comes from `linearity`. The 12 fC peak is 199.7 mV at tt, 212.3 at slow_cold and 183.6 at fast_hot.
 - regulator_pm, csa_pm, cmfb_pm, startup, tuning_acquire and the block figures come from one `signoff sim signoff/linphaseshaper.toml regulator csa_loop cmfb_loop gm_unit tuning_loop startup --corner CORNER --samples 0` at each corner. The master locks within +0.10 % (tt), -0.41 % (slow_cold) and +0.56 % (fast_hot) of the 5 MHz point of its own AC sweep (`tuning_loop`).
-- master_ratio comes from `gm_unit` with 30 samples at tt and 10 at the other corners, run before the change of solver below. master_ratio is 8.000 at every corner without mismatch.
+- master_ratio comes from `gm_unit` with 30 samples at tt and 10 at the other corners, in the `signoff run signoff/linphaseshaper.toml` of `.ci/run` on these sources. On the Sparse solver, before the change of solver below, the same samples had read 2.65, 3.3 and 1.95 %; the cause of that change was not traced. master_ratio is 8.000 at every corner without mismatch.
 - master_ugf and biquad1_q come from `signoff run signoff/master_int.toml` and `signoff run signoff/biquad1.toml`, extracted.
 - `make records` at tt: with the reference's DC at 0.45 V and at 0.8 V the locked corner is 39.279 MHz, the same as at 0.625 V to five digits; a 5 mV source at the master's input moves it to 39.174 MHz, -0.27 %.
 
