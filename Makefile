@@ -5,7 +5,8 @@ CORNER ?= tt
 BENCH ?= main
 PYTHON ?= python3
 
-.PHONY: all sim check test layout signoff plots records crossings clean
+.PHONY: all sim check test layout signoff plots records crossings clean power datasheet-runs \
+	model-runs model-temperature model-linearity
 
 # whole chain at one corner: trim, lock, 12 fC pulse
 all:
@@ -46,3 +47,23 @@ records:
 	LOCKED_MASTER_OFFSET=5e-3 signoff sim $(CONFIG) locked --corner tt --samples 0 --out build/records/offset
 	LOCKED_REFERENCE_DC=0.45 signoff sim $(CONFIG) locked --corner tt --samples 0 --out build/records/ref045
 	LOCKED_REFERENCE_DC=0.8 signoff sim $(CONFIG) locked --corner tt --samples 0 --out build/records/ref080
+
+# power by block at tt, from current probes in a bench-only copy of the top
+power:
+	POWER_BY_BLOCK=1 signoff sim $(CONFIG) locked --corner tt --samples 0 --out build/records/power
+
+# runs that the datasheet and its plots are read from
+datasheet-runs:
+	signoff sim $(CONFIG) main locked enc linearity --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/datasheet
+
+# model against the transistors at every corner, for the datasheet
+MODEL_CORNERS := tt,slow_cold,fast_hot
+model-runs:
+	signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) --samples 0 -j 3 --out build/model
+
+# model records over 10 to 70 C and over 0.5 to 12 fC, at every corner of the model runs
+model-temperature:
+	$(PYTHON) -m model.records temperature build/model build/records/temperature
+
+model-linearity:
+	$(PYTHON) -m model.records linearity build/model build/records/linearity

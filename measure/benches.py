@@ -62,14 +62,114 @@ def record_options():
     return options
 
 
+def power_record():
+    """True when POWER_BY_BLOCK asks the locked bench for the power record."""
+    value = os.environ.get("POWER_BY_BLOCK", "0")
+    if value not in ("0", "1"):
+        raise MeasureError(f"POWER_BY_BLOCK is neither 0 nor 1: {value!r}")
+    if value == "1":
+        print("recorded run with the current probes of the power record", flush=True)
+    return value == "1"
+
+
+# supply currents, averaged over the last 2 us of the lock
+POWER_FROM = chain.T_SETTLED - 2e-6
+RAIL_BLOCKS = ("bias", "csa", "dummy", "shaper", "tuning")
+WELL_PROBE = ("tuning", "xwell", "vwell")
+
+
+def power_probes():
+    """Control lines that average each supply probe's current and the supply's over the locked window."""
+    window = f"from={POWER_FROM:g} to={chain.T_SETTLED:g}"
+    lines = ["let isup = -i(vsup)", f"meas tran i_supply avg isup {window}", 'echo "i_supply = $&i_supply"']
+    for level, instances in chain.PROBES.items():
+        for instance, nets in instances.items():
+            for net in nets:
+                if (level, instance, net) == WELL_PROBE:
+                    continue
+                name = f"i_{instance[1:]}_{net}"
+                lines.append(f"let {name}_wave = {chain.probe_current(level, instance, net)}")
+                lines.append(f"meas tran {name} avg {name}_wave {window}")
+                lines.append(f'echo "{name} = $&{name}"')
+    lines += ["let i_reference = @iib[dc]", 'echo "i_reference = $&i_reference"']
+    return lines
+
+
+def well_probe():
+    """Control lines that print the well current at the forced operating point.
+
+    It is read at DC because the well still drifts by a fraction of a mV at
+    the end of the lock, and that moves enough charge through the well's
+    capacitance to hide a current of picoamperes in the transient.
+    """
+    return [f"let i_well = {chain.probe_current(*WELL_PROBE)}", 'echo "i_well = $&i_well"']
+
+
+def power_by_block(currents, vdd):
+    """Power of each block drawn from vdda, in watts, from the probe currents in amperes.
+
+    A block on the rail is charged vdda times its rail current, since the
+    regulator passes that current from vdda. The regulator keeps what is left
+    of its own vdda current, and the reference is the bias current that the
+    bench sinks from vdda into ibias.
+    """
+    needed = ["regulator_vdda", "bias_vdda", "reference"] + [f"{b}_vreg" for b in RAIL_BLOCKS]
+    missing = [n for n in needed if n not in currents]
+    if missing:
+        raise MeasureError("no current for " + " ".join(missing))
+    try:
+        values = {n: float(currents[n]) for n in needed}
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"unreadable probe current: {error}") from error
+    if not np.all(np.isfinite(list(values.values()))) or not np.isfinite(vdd) or vdd <= 0:
+        raise MeasureError("a probe current or the supply is not a finite positive number")
+    negative = [n for n, v in values.items() if v < 0]
+    if negative:
+        raise MeasureError("negative supply current in " + " ".join(negative))
+    rail = sum(values[f"{b}_vreg"] for b in RAIL_BLOCKS)
+    if values["regulator_vdda"] < rail:
+        raise MeasureError("the rail's blocks draw more than the regulator takes from vdda")
+    power = {"regulator": vdd * (values["regulator_vdda"] - rail),
+             "bias": vdd * (values["bias_vdda"] + values["bias_vreg"]),
+             "reference": vdd * values["reference"]}
+    for block in RAIL_BLOCKS[1:]:
+        power[block] = vdd * values[f"{block}_vreg"]
+    return power
+
+
+def power_figures(figures, vdd, tolerance=0.01):
+    """Power record in printed units, refused where the blocks miss the supply by more than `tolerance`."""
+    currents = {key[2:]: value for key, value in figures.items() if key.startswith("i_")}
+    if "supply" not in currents or "well" not in currents:
+        raise MeasureError("the lock transient printed no supply or well current")
+    power = power_by_block(currents, vdd)
+    total = sum(power.values())
+    supply = vdd * currents["supply"]
+    if not abs(total - supply) <= tolerance * supply:
+        raise MeasureError(f"blocks add up to {1e3 * total:.4g} mW against {1e3 * supply:.4g} mW at the supply")
+    record = {f"power_{block}_uw": 1e6 * value for block, value in power.items()}
+    record.update({"power_sum_mw": 1e3 * total, "power_supply_mw": 1e3 * supply,
+                   "well_pa": 1e12 * currents["well"]})
+    return record
+
+
 def locked():
     env, folder = prepare()
-    table = folder / "shaper_ac.txt"
-    control = chain.trim_search() + chain.lock(env["SIGNOFF_TEMP"], chain.T_SETTLED) + chain.force() + [
+    for name, value in locked_figures(env, folder, probes=power_record()).items():
+        emit(name, value)
+
+
+def locked_figures(env, folder, table_name="shaper_ac.txt", deck_name="locked", probes=False):
+    """Trim, lock and the locked shaper's AC figures, in the order printed."""
+    table = folder / table_name
+    control = chain.trim_search() + chain.lock(env["SIGNOFF_TEMP"], chain.T_SETTLED)
+    if probes:
+        control += power_probes()
+    control += chain.force() + (well_probe() if probes else []) + [
         f"let master_dc = {chain.MASTER_OUT_DC}",
         'echo "master_dc = $&master_dc"',
     ] + chain.shaper_ac(table.name)
-    figures, text = run(chain.deck(env, control, **record_options()), folder, "locked")
+    figures, text = run(chain.deck(env, control, probes=probes, **record_options()), folder, deck_name)
     check_temperatures(text, env["SIGNOFF_TEMP"])
     code, _ = chain.check_trim(figures, text)
     drift = chain.check_settled(figures)
@@ -77,13 +177,12 @@ def locked():
     if "master_dc" not in figures:
         raise MeasureError("the master's DC output was not printed")
     master = figures["master_dc"]
-    emit("code", code)
-    emit("well_fb_mv", 1e3 * figures["well_fb_v"])
-    emit("well_drift_mv", 1e3 * drift)
-    emit("f3db_mhz", corner / 1e6)
-    emit("gd_dev_pct", deviation)
-    emit("gd_dc_ns", delay * 1e9)
-    emit("master_dc_mv", 1e3 * abs(master))
+    result = {"code": code, "well_fb_mv": 1e3 * figures["well_fb_v"], "well_drift_mv": 1e3 * drift,
+              "f3db_mhz": corner / 1e6, "gd_dev_pct": deviation, "gd_dc_ns": delay * 1e9,
+              "master_dc_mv": 1e3 * abs(master)}
+    if probes:
+        result.update(power_figures(figures, env_vdd(env)))
+    return result
 
 
 def band_from_sweep(fb_values, corners, merge=1e-3):

@@ -43,13 +43,14 @@ def defined_cells(path):
     return names
 
 
-def levels(folder=None, master_offset=0.0, netlist=None):
+def levels(folder=None, master_offset=0.0, netlist=None, probes=False):
     """Include lines of the hierarchy above the leaf cells.
 
     A level that the cell netlist already defines, such as a drawn block
     given extracted, is left out. A master offset is a bench-only source in
     series with the master's positive input, written into a copy of the
-    tuning level in `folder`.
+    tuning level in `folder`. With `probes`, the top and tuning levels are
+    bench-only copies with the current probes of PROBES.
     """
     given = defined_cells(netlist) if netlist else set()
     lines = []
@@ -59,6 +60,8 @@ def levels(folder=None, master_offset=0.0, netlist=None):
         path = ROOT / "circuits" / (name + ".sp")
         if name == "tuning" and master_offset:
             path = offset_copy(path, Path(folder), master_offset)
+        if probes and name in PROBES:
+            path = probe_copy(path, Path(folder), name, PROBES[name])
         lines.append(f".include {path}")
     return "\n".join(lines)
 
@@ -84,9 +87,65 @@ def offset_copy(path, folder, offset):
     return copy
 
 
-def netlist(env, charge_fc=12.0, t_pulse=21e-6, reference_dc=0.625, master_offset=0.0):
+# current probes of the power record, by level, instance and net
+# Each probe is a 0 V source named vp<instance>_<net>, from the net to the
+# instance's pin, so its current is what the block draws from that net.
+PROBES = {
+    "linphaseshaper": {
+        "xregulator": ["vdda"],
+        "xbias": ["vdda", "vreg"],
+        "xcsa": ["vreg"],
+        "xdummy": ["vreg"],
+        "xshaper": ["vreg"],
+        "xtuning": ["vreg"],
+    },
+    "tuning": {
+        "xwell": ["vwell"],
+    },
+}
+
+
+def probe_name(instance, net):
+    return f"vp{instance[1:]}_{net}"
+
+
+def probe_current(level, instance, net):
+    """Current vector of one probe, seen from the bench's top instance."""
+    path = "xdut" if level == "linphaseshaper" else "xdut.x" + level
+    return f"i(v.{path}.{probe_name(instance, net)})"
+
+
+def probe_copy(path, folder, level, breaks):
+    """Copy of a level with a 0 V source between each broken net and its instance's pin."""
+    from .extract import MeasureError
+    out, found = [], set()
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        instance = fields[0].lower() if fields else ""
+        if instance in breaks:
+            end = next((k for k, f in enumerate(fields) if f[0] in "$;"), len(fields))
+            nodes = [k for k in range(1, end) if "=" not in fields[k]][:-1]
+            for net in breaks[instance]:
+                hits = [k for k in nodes if fields[k].lower() == net]
+                if len(hits) != 1:
+                    raise MeasureError(f"{path}: {instance} has {len(hits)} pins on {net}, not one")
+                fields[hits[0]] = f"{net}_{instance[1:]}"
+                out.append(f"{probe_name(instance, net)} {net} {net}_{instance[1:]} dc 0")
+                found.add((instance, net))
+            out.append(" ".join(fields))
+        else:
+            out.append(line)
+    missing = [f"{i} {n}" for i, nets in breaks.items() for n in nets if (i, n) not in found]
+    if missing:
+        raise MeasureError(f"{path} lacks " + ", ".join(missing))
+    copy = folder / f"{level}_probes.sp"
+    copy.write_text("\n".join(out) + "\n")
+    return copy
+
+
+def netlist(env, charge_fc=12.0, t_pulse=21e-6, reference_dc=0.625, master_offset=0.0, probes=False):
     """Bench around the top cell: sources with real impedances and next-stage loads."""
-    included = levels(env.get("SIGNOFF_DIR"), master_offset, env.get("SIGNOFF_NETLIST"))
+    included = levels(env.get("SIGNOFF_DIR"), master_offset, env.get("SIGNOFF_NETLIST"), probes)
     current = charge_fc * 1e-15 / 2e-9
     return f"""linphaseshaper chain
 .include {env['SIGNOFF_HEADER']}

@@ -5,6 +5,37 @@ import numpy as np
 from .extract import MeasureError
 
 
+def numbers(path, lines, width, first=1):
+    """Rows of split lines as a float array, each of `width` fields, numbered from `first` in errors."""
+    rows = []
+    for number, fields in enumerate(lines, first):
+        if len(fields) != width:
+            raise MeasureError(f"{path}:{number}: expected {width} fields, got {len(fields)}")
+        try:
+            rows.append([float(f) for f in fields])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from error
+    return np.array(rows)
+
+
+def read_named(path, columns):
+    """Read an ngspice wrdata file written with one scale column and a line of names.
+
+    Returns the scale and a list of `columns` arrays.
+    """
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds no table")
+    data = numbers(path, lines[1:], columns + 1, first=2)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds NaN or inf")
+    return data[:, 0], [data[:, k + 1] for k in range(columns)]
+
+
 def read_wrdata(path, columns):
     """Read an ngspice wrdata file of `columns` vectors, each written as x, y pairs.
 
@@ -17,16 +48,7 @@ def read_wrdata(path, columns):
         raise MeasureError(f"cannot read {path}: {error}") from error
     if not lines:
         raise MeasureError(f"{path} is empty")
-    width = 2 * columns
-    rows = []
-    for number, fields in enumerate(lines, 1):
-        if len(fields) != width:
-            raise MeasureError(f"{path}:{number}: expected {width} fields, got {len(fields)}")
-        try:
-            rows.append([float(f) for f in fields])
-        except ValueError as error:
-            raise MeasureError(f"{path}:{number}: {error}") from error
-    data = np.array(rows)
+    data = numbers(path, lines, 2 * columns)
     x = data[:, 0]
     for k in range(1, columns):
         if not np.allclose(data[:, 2 * k], x, rtol=1e-9, atol=0):

@@ -1,0 +1,1 @@
+"""Model of the locked shaper corner."""

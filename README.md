@@ -41,12 +41,14 @@ Every block is a transistor netlist. The master integrator and biquad 1 are draw
 | circuits/dummy_filter.sp | rhigh and MIM low-pass of the dummy CSA, 157 kHz at tt |
 | circuits/gm_unit.sp, gm_input.sp | Nauta transconductor unit and the input transconductor of biquad 1 |
 | circuits/cap_bank.sp, cmfb.sp | 5-bit MIM trim bank and common-mode feedback inverter |
-| circuits/biquad1.sp, biquad2.sp, shaper.sp | Bessel biquads and the shaper |
+| circuits/biquad1.sp, biquad2.sp, shaper.sp | the two biquads (about 41 MHz, Q 0.54 and 59 MHz, Q 1.15, not the Bessel set) and the shaper |
 | circuits/master_int.sp | damped master integrator |
 | circuits/sq_buffer.sp, squarer.sp, loop_filter.sp, error_ota.sp, well_bias.sp, tuning.sp | tuning loop, with the reference coupled through matched MIM onto a trip-point bias |
 | circuits/linphaseshaper.sp | top |
 | layout/gm_unit.tcl, cap_bank.tcl, master_int.tcl | Magic scripts of the unit, the bank and the master integrator |
 | layout/gm_input.tcl, cmfb.tcl, biquad1.tcl | Magic scripts of biquad 1 and its own cells |
+| model/gmc.py, blocks.py, bench.py | model of the locked corner from block simulations, and its `model` bench |
+| model/large_signal.py | large-signal model of the shaper for the full linearity curve |
 
 ## Results
 
@@ -72,6 +74,7 @@ Unless a line says otherwise, each figure comes from `signoff sim signoff/linpha
 | master_ratio (project) | gm_unit.master_ratio, sigma over mean | at most 2 % | 1.86 (30 samples) | 2.87 (10) | 1.62 (10) | met at tt, pending at slow_cold |
 | master_ugf (master_int) | master.ugf_err_pct | at most 6 % | 0.24 | 0.12 | 2.90 | met |
 | biquad1_q (biquad1) | biquad1.q | 0.496 to 0.548 | 0.557 | 0.570 | 0.542 | pending |
+| model_agreement | model.agree_pct | at most 3 % | 0.11 | 0.78 | 0.56 | met |
 
 The stretch rows, which gate nothing, miss: f3db_stretch at fast_hot (38.72 against 38.8 MHz) and enc_stretch (180 e-) at every corner.
 
@@ -87,7 +90,19 @@ Where to read each figure:
 - regulator_pm, csa_pm, cmfb_pm, startup, tuning_acquire and the block figures come from one `signoff sim signoff/linphaseshaper.toml regulator csa_loop cmfb_loop gm_unit tuning_loop startup --corner CORNER --samples 0` at each corner. The master locks within +0.10 % (tt), -0.41 % (slow_cold) and +0.56 % (fast_hot) of the 5 MHz point of its own AC sweep (`tuning_loop`).
 - master_ratio comes from `gm_unit` with 30 samples at tt and 10 at the other corners, in the `signoff run signoff/linphaseshaper.toml` of `.ci/run` on these sources. On the Sparse solver, before the change of solver below, the same samples had read 2.65, 3.3 and 1.95 %; the cause of that change was not traced. master_ratio is 8.000 at every corner without mismatch.
 - master_ugf and biquad1_q come from `signoff run signoff/master_int.toml` and `signoff run signoff/biquad1.toml`, extracted.
+- model_agreement comes from `model` (`make model-runs`). The model's corner is 39.32, 41.12 and 38.50 MHz against the transistors' 39.28, 40.80 and 38.72 MHz.
 - `make records` at tt: with the reference's DC at 0.45 V and at 0.8 V the locked corner is 39.279 MHz, the same as at 0.625 V to five digits; a 5 mV source at the master's input moves it to 39.174 MHz, -0.27 %.
+
+The `model` bench predicts the locked corner from simulations of the blocks alone, each with the netlist that the chain uses, so master_int and biquad1 are extracted. It finds the trim code from the master integrator's gain at 5 MHz at every code (27 C, 0.2 V of forward bias) and the well bias at lock from the same gain over the well range at the corner temperature, corrected by the squarer pair's amplitude error. Each biquad alone then gives its node admittances at that bias, from a test current into each node, and its transfer with the next stage as load. The cascade of the two biquads is the model's shaper. The model also prints each node's capacitance and its non-MIM part, each biquad's f0 and Q, the unit's gm and tuning slope, and ENC from `.noise` of the CSA pair and the biquads through its own shaped pulse. The same bench runs the transistor `locked` deck and prints `agree_pct`. The datasheet gives the model's figures and its records over temperature and charge. With the master at twice its ratio (the planted fault `master_ratio`), the model predicts code 31, the well at its 0 V clamp and 23.42 MHz at tt, where the transistors read 23.45 MHz.
+
+The planted faults are patches in tests/faults that signoff applies to a copy of the project, where the named check must then fail:
+
+| Fault | Configuration | Slip | Check that must fail |
+|---|---|---|---|
+| startup_held_pair | linphaseshaper | the first shaper node pair held at the rail during start-up only | startup |
+| gm_no_latch | linphaseshaper | the unit's gain-enhancement pair drawn at 0.36/0.72 um for 0.3/0.6 um, schematic and layout | gm_no_latch (gout -5.4 to -0.9 uS from `gm_unit` on a patched copy, 30 samples at tt and 10 at the other corners) |
+| master_ratio | linphaseshaper | the master's signal devices drawn with two fingers, a quarter of the unit | f3db (18.9 to 32.7 MHz from `locked` on a patched copy) |
+| well_short | master_int | the vreg guard well drawn into the tuned n-well | lvs |
 
 The whole-chain benches integrate with the trapezoidal rule at steps of at most 4 ns (2 ns in `main`'s lock, which carries its pulse). Every bench runs ngspice's KLU solver with `rshunt=1e12`, 1 pA/V from every node to ground. That settles the bottom plates of open bank bits at the 0 V that their switches' leakage gives, where KLU alone stopped on a pseudo-transient operating point. `enc` switches to the Sparse solver for its noise run, which KLU does not support.
 
@@ -122,6 +137,8 @@ No block stopped working or missed a row at these corners. `tuning_loop` and `st
 
 ## Use
 
+The datasheet, for a designer who places the IP in a pixel, is doc/datasheet.md.
+
 You need `ngspice`, Magic, netgen and KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest and matplotlib, and `signoff`, the project's sign-off command, which must be on your PATH.
 
 | Command | What it does |
@@ -132,6 +149,11 @@ You need `ngspice`, Magic, netgen and KLayout, the IHP SG13G2 kit under `$PDK_RO
 | `make records` | the three recorded `locked` runs at tt: master offset, reference DC at 0.45 and 0.8 V |
 | `make layout` | the drawn blocks from their Magic scripts, into build/layout |
 | `make crossings` | the block benches at the crossed corners, outside CI |
+| `make power` | the power by block and the well current at tt, from a `locked` run with current probes in a bench-only copy of the top |
+| `make datasheet-runs` | `main`, `locked`, `enc` and `linearity` at the three corners, into build/datasheet, for the datasheet and `make plots` |
+| `make model-runs` | the `model` bench at the three corners, into build/model, for the datasheet and `make plots` |
+| `make model-temperature` | after `make model-runs`, the model's tuning range and locked corner at 10, 27, 50 and 70 C on each corner's process, into build/records/temperature |
+| `make model-linearity` | after `make model-runs`, the large-signal model's peak against charge from 0.5 to 12 fC at each corner, into build/records/linearity |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, which is the state of this first cut.
 

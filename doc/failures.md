@@ -59,3 +59,4 @@ Each entry gives what failed, its cause and the fix. Every figure comes from the
 | biquad1 | biquad1_q stayed at 0.557 at tt, over its 0.548 limit (`signoff run signoff/biquad1.toml`, extracted). | Q is set by node 2 over node 1 and the two damping units, and node 2 cannot shrink below its 535 fF of fixed gate and track capacitance. | Tried in a scratch AC deck of the shaper with the extracted biquad 1 at tt (code 14, 197 mV of forward bias), whose baseline reads 38.73 MHz and 1.65 %. An eighth of a unit more damping on node 2 brings Q to 0.523 (0.549 in the same deck before), but the shaper falls to 35.9 MHz with 6.6 % of group-delay deviation. Refitting biquad 2 gave 4.4 % at best with node 4 alone, and 1.13 % with node 3 raised 34 %, where the corner is 33.4 MHz; the master would then need 14 % less capacitance, which only its dummy gates could give, against the equal non-MIM share of R24. Kept as drawn, pending. |
 | enc | The `enc` bench stopped with "Noise simulation is not (yet) supported with 'option KLU'". | ngspice's noise analysis runs only on the Sparse solver. | The bench switches to Sparse (`option sparse`) after the lock and before the noise run. |
 | lock transient | A `locked` run still took 8.5 minutes on KLU, so CI ran about an hour. | Gear integration damps the 5 MHz reference by an amount that grows with the step, which is why the lock had needed a 2 ns limit (the lock transient entry above). | Trapezoidal integration with a 4 ns limit, in the trim search too. At tt a scratch copy of `locked` trims through the same codes with unity-gain estimates within 0.006 %, locks at 196.76 mV against 196.77 and reads 39.278 MHz against 39.279, in 3.5 minutes. `main` keeps 2 ns in the lock transient that carries its pulse. |
+| model, large-signal | The large-signal model put the INL at 0.29 % at tt and 1.52 % at fast_hot, where `linearity` reads 1.38 and 2.87 %, and its 12 fC peak 6 to 7 % above the transistors' (`make model-linearity`). | Most likely the common mode of node 1, which falls with the step in the circuit while the model's tables hold every output at the trip point, with the CSA's own nonlinearity and the voltage dependence of the node gate capacitance. A 40 mV lower input common mode on the unit moved the model's INL by less than 0.05 % (scratch run). | Open. The record is kept as the model's figure and does not stand in for the `linearity` bench. |
