@@ -100,8 +100,8 @@ The planted faults are patches in tests/faults that signoff applies to a copy of
 | Fault | Configuration | Slip | Check that must fail |
 |---|---|---|---|
 | startup_held_pair | linphaseshaper | the first shaper node pair held at the rail during start-up only | startup |
-| gm_no_latch | linphaseshaper | the unit's gain-enhancement pair drawn at 0.36/0.72 um for 0.3/0.6 um, schematic and layout | gm_no_latch (gout -5.4 to -0.9 uS from `gm_unit` on a patched copy, 30 samples at tt and 10 at the other corners) |
-| master_ratio | linphaseshaper | the master's signal devices drawn with two fingers, a quarter of the unit | f3db (18.9 to 32.7 MHz from `locked` on a patched copy) |
+| gm_no_latch | linphaseshaper | the unit's gain-enhancement pair drawn at 0.36/0.72 um for 0.3/0.6 um, schematic and layout | gm_no_latch (gout -5.4 to -0.9 uS over 10 samples at each corner, in signoff's fault run) |
+| master_ratio | linphaseshaper | the master's signal devices drawn with two fingers, a quarter of the unit | f3db (23.45, 18.87 and 32.71 MHz at tt, slow_cold and fast_hot, in signoff's fault run) |
 | well_short | master_int | the vreg guard well drawn into the tuned n-well | lvs |
 
 The whole-chain benches integrate with the trapezoidal rule at steps of at most 4 ns (2 ns in `main`'s lock, which carries its pulse). Every bench runs ngspice's KLU solver with `rshunt=1e12`, 1 pA/V from every node to ground. That settles the bottom plates of open bank bits at the 0 V that their switches' leakage gives, where KLU alone stopped on a pseudo-transient operating point. `enc` switches to the Sparse solver for its noise run, which KLU does not support.
@@ -161,4 +161,4 @@ The command benches (`locked`, `main`, `enc`, `linearity`) are in `measure/bench
 
 The IP has no clocked logic. The trim code and `en` are static pins, so no logic bench or flow applies.
 
-`.ci/run` took 4647 s on 8 cores in its last recorded run, in a fresh clone with an empty HOME, on the Sparse solver and with biquad 1 still simulated from its schematic in the chain. Most of it is the 33 runs of `locked`, one for each corner and mismatch sample; one of them takes about 3.5 minutes alone with KLU and trapezoidal steps of at most 4 ns, 9 minutes with Gear steps of 2 ns, and 16 minutes on Sparse. This is a benchmark, not a timed test. That run passed; its log was not kept.
+`.ci/run` took 2873 s on 8 cores in its last recorded run, in a fresh clone with an empty HOME. Of that, the `signoff run` rows of linphaseshaper took 2370 s and its three planted faults 409 s. Most of the rows' time is the 33 runs of `locked`, one for each corner and mismatch sample, and the `model` bench adds a `locked` run and about two minutes of block decks at each corner. One `locked` run takes about 3.5 minutes alone with KLU and trapezoidal steps of at most 4 ns. This is a benchmark, not a timed test. That run passed; its log was not kept.
