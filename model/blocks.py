@@ -5,13 +5,11 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.chain import VREG, bits, defined_cells
+from measure.chain import CODES, REFERENCE_HZ, VREG, bits, defined_cells
 from measure.extract import MeasureError, device_totals
 from measure.ngspice import ROOT, run
 from measure.table import read_named, read_raw
 
-CODES = range(32)
-REFERENCE_HZ = 5e6
 TRIM_FB = 0.2
 FB_GRID = [round(0.025 * k, 3) for k in range(19)]
 

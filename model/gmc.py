@@ -2,13 +2,9 @@
 
 import numpy as np
 
+from measure.benches import ELECTRON, TARGET_HZ
+from measure.chain import MASTER_DC_GAIN, REFERENCE_HZ
 from measure.extract import MeasureError, f3db, group_delay_deviation, integrated_noise
-
-REFERENCE_HZ = 5e6
-MASTER_DC_GAIN = 8.0
-TARGET_HZ = 40e6
-ELECTRON = 1.602176634e-19
-BOLTZMANN = 1.380649e-23
 
 
 def master_ugf(gain, reference=REFERENCE_HZ, dc_gain=MASTER_DC_GAIN):

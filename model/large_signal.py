@@ -1,7 +1,5 @@
 """Large-signal shaper linearity."""
 
-import os
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -9,9 +7,10 @@ from scipy.integrate import solve_ivp
 from scipy.interpolate import RectBivariateSpline
 from scipy.optimize import root
 
+from measure.benches import emit
 from measure.chain import temperatures_in_log
 from measure.extract import MeasureError, nonlinearity, pulse_peak
-from measure.ngspice import environment, run
+from measure.ngspice import run
 
 ROW_CHARGES_FC = (1, 2, 4, 6, 8, 10, 12)
 FINE_CHARGES_FC = tuple(0.5 * k for k in range(1, 25))
@@ -31,14 +30,6 @@ UNIT_SWEEP = (-1.0, 1.0, 0.025)
 INPUT_SWEEP = (-0.4, 0.5, 0.0125)
 OUTPUT_SWEEP = (-1.0, 1.0, 0.025)
 
-# first-cut node capacitances per side
-# Nodes 1 to 4 hold fixed fractions of the master node, and each bank step adds
-# 22.4 fF times the node's bank scale. Node 4 counts the 50 fF load.
-MASTER_NODE_CODE15 = 802e-15
-NODE_RATIOS = (1.004, 1.104, 0.620, 0.778)
-BANK_STEP = 22.4e-15
-BANK_SCALES = (1.007, 1.108, 0.622, 0.781)
-
 # shaper topology
 # Each unit is (input node, input sign, output node). A unit drives its output
 # node's own pair the right way round, and an inverted input is a crossed pair.
@@ -52,14 +43,6 @@ UNITS = (
     (4, -1, 3),
     (4, -1, 4),
 )
-
-
-def estimated_capacitances(code):
-    """Node capacitances per side at a trim code, from the first-cut fractions."""
-    if not 0 <= code <= 31:
-        raise MeasureError(f"trim code {code} is outside 0 to 31")
-    return {name: ratio * MASTER_NODE_CODE15 + BANK_STEP * scale * (code - 15)
-            for name, ratio, scale in zip(NODES, NODE_RATIOS, BANK_SCALES)}
 
 
 def sweep_text(source, sweep):
@@ -307,10 +290,6 @@ def peaks(curves, capacitances, charges, cf=CF, tau=TAU):
     return np.array(result)
 
 
-def emit(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
-
-
 def record(env, folder, well_fb_v, code, capacitances, cf=CF, tau=TAU):
     """Run the curve deck, then print the model's linearity figures and write the curve.
 
@@ -355,31 +334,3 @@ def record(env, folder, well_fb_v, code, capacitances, cf=CF, tau=TAU):
     (folder / CURVE_TABLE).write_text("\n".join(lines) + "\n")
     return charges, volts
 
-
-def setting(name):
-    value = os.environ.get(name)
-    if value is None:
-        raise MeasureError(f"{name} is not set")
-    try:
-        return float(value)
-    except ValueError as error:
-        raise MeasureError(f"{name} is not a number: {value!r}") from error
-
-
-def main():
-    env = environment()
-    well_fb_v = setting("MODEL_WELL_FB")
-    code = setting("MODEL_CODE")
-    if code != int(code):
-        raise MeasureError(f"MODEL_CODE is not a whole number: {code}")
-    code = int(code)
-    print(f"large-signal model at {env['SIGNOFF_CORNER']}, code {code}, "
-          f"{1e3 * well_fb_v:.0f} mV forward bias", flush=True)
-    record(env, env["SIGNOFF_DIR"], well_fb_v, code, estimated_capacitances(code))
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        sys.exit(f"large_signal: {error}")

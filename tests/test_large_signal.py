@@ -8,7 +8,7 @@ import pytest
 from scipy import signal
 
 from measure.extract import MeasureError, nonlinearity, pulse_peak
-from model.large_signal import (INPUT_TABLE, UNIT_TABLE, cross_term, csa_output, estimated_capacitances, peaks, read_curves,
+from model.large_signal import (INPUT_TABLE, UNIT_TABLE, cross_term, csa_output, peaks, read_curves,
                                 read_grid)
 
 CASES = Path(__file__).parent / "cases"
@@ -28,8 +28,12 @@ def compressed(gm, swing, gout=0.0):
     return GRID, GRID, gm * swing * np.tanh(GRID[:, None] / swing) - gout * GRID[None, :]
 
 
+# node capacitances per side near the tt code
+NODE_FF = {"node1": 803.8, "node2": 881.7, "node3": 493.6, "node4": 621.4}
+
+
 def capacitances(scale=1.0):
-    return {name: scale * c for name, c in estimated_capacitances(14).items()}
+    return {name: scale * 1e-15 * c for name, c in NODE_FF.items()}
 
 
 def reference(caps, gin, gm=GM, gout=GOUT, drive=None, charge=12e-15, t_stop=250e-9):
