@@ -161,4 +161,4 @@ The command benches (`locked`, `main`, `enc`, `linearity`) are in `measure/bench
 
 The IP has no clocked logic. The trim code and `en` are static pins, so no logic bench or flow applies.
 
-`.ci/run` took 2873 s on 8 cores in its last recorded run, in a fresh clone with an empty HOME. Of that, the `signoff run` rows of linphaseshaper took 2370 s and its three planted faults 409 s. Most of the rows' time is the 33 runs of `locked`, one for each corner and mismatch sample, and the `model` bench adds a `locked` run and about two minutes of block decks at each corner. One `locked` run takes about 3.5 minutes alone with KLU and trapezoidal steps of at most 4 ns. This is a benchmark, not a timed test. That run passed; its log was not kept.
+`.ci/run` took 2731 s on 8 cores in its last recorded run, in a fresh clone with an empty HOME. Of that, the `signoff run` rows of linphaseshaper took 2180 s and its three planted faults 438 s. Most of the rows' time is the 33 runs of `locked`, one for each corner and mismatch sample, and the `model` bench adds a `locked` run and about two minutes of block decks at each corner. One `locked` run takes about 3.5 minutes alone with KLU and trapezoidal steps of at most 4 ns. This is a benchmark, not a timed test. That run passed; its log was not kept.
