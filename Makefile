@@ -6,7 +6,8 @@ BENCH ?= main
 PYTHON ?= python3
 
 .PHONY: all sim check test layout signoff plots records crossings clean power datasheet-runs \
-	model-runs model-temperature model-linearity
+	model-runs model-temperature model-linearity \
+	trim-compare
 
 # whole chain at one corner: trim, lock, 12 fC pulse
 all:
@@ -47,6 +48,15 @@ records:
 	LOCKED_MASTER_OFFSET=5e-3 signoff sim $(CONFIG) locked --corner tt --samples 0 --out build/records/offset
 	LOCKED_REFERENCE_DC=0.45 signoff sim $(CONFIG) locked --corner tt --samples 0 --out build/records/ref045
 	LOCKED_REFERENCE_DC=0.8 signoff sim $(CONFIG) locked --corner tt --samples 0 --out build/records/ref080
+
+# AC against transient trim search, every corner and mismatch sample of f3db_mismatch
+# The record prints codes only, so signoff lists the locked rows as not measured
+# and exits non-zero. Read the codes in build/records/trim.log.
+trim-compare:
+	mkdir -p build/records
+	-LOCKED_TRIM_RECORD=1 signoff sim $(CONFIG) locked --corner tt,slow_cold,fast_hot --samples 10 -j 2 \
+		--out build/records/trim > build/records/trim.log 2>&1
+	grep "^locked" build/records/trim.log
 
 # power by block at tt, from current probes in a bench-only copy of the top
 power:

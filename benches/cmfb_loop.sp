@@ -27,9 +27,11 @@ xdamp1 n2n n2p n2p n2n vreg vwell 0 gm_unit
 xdamp2 n2n n2p n2p n2n vreg vwell 0 gm_unit
 xcm1 s1p s1n n1p n1n vreg vwell 0 cmfb size=1.26
 xcm2 s2p s2n n2p n2n vreg vwell 0 cmfb size=1.42
-xdg1p vreg n1p vreg vwell sg13_lv_pmos w=48.96u l=0.36u ng=72
-xdg1n vreg n1n vreg vwell sg13_lv_pmos w=48.96u l=0.36u ng=72
-xbank1 n1p n1n t4 t3 t2 t1 t0 vreg 0 cap_bank scale=1.007 base=9.2
+xdg1p vreg n1p_dg vreg vwell sg13_lv_pmos w=44.88u l=0.36u ng=66
+xdg1n vreg n1n_dg vreg vwell sg13_lv_pmos w=44.88u l=0.36u ng=66
+xrdg1p n1p n1p_dg 0 rppd w=0.5u l=6.46u
+xrdg1n n1n n1n_dg 0 rppd w=0.5u l=6.46u
+xbank1 n1p n1n t4 t3 t2 t1 t0 vreg 0 cap_bank scale=0.964 base=8.8
 xbank2 n2p n2n t4 t3 t2 t1 t0 vreg 0 cap_bank scale=1.108 base=6.4
 xsq1p n1p 0 cap_cmim w=3.0u l=3.0u
 xsq1n n1n 0 cap_cmim w=3.0u l=3.0u
@@ -47,11 +49,15 @@ xfb3 outn outp n3p n3n vreg vwell 0 gm_unit
 xdamp3 outn outp outp outn vreg vwell 0 gm_unit
 xcm3 s3p s3n n3p n3n vreg vwell 0 cmfb size=0.98
 xcm4 s4p s4n outp outn vreg vwell 0 cmfb size=1.45
-xdg3p vreg n3p vreg vwell sg13_lv_pmos w=31.96u l=0.36u ng=47
-xdg3n vreg n3n vreg vwell sg13_lv_pmos w=31.96u l=0.36u ng=47
-xdg4p vreg outp vreg vwell sg13_lv_pmos w=25.84u l=0.36u ng=38
-xdg4n vreg outn vreg vwell sg13_lv_pmos w=25.84u l=0.36u ng=38
-xbank3 n3p n3n t4 t3 t2 t1 t0 vreg 0 cap_bank scale=0.622 base=5.2
+xdg3p vreg n3p_dg vreg vwell sg13_lv_pmos w=28.56u l=0.36u ng=42
+xdg3n vreg n3n_dg vreg vwell sg13_lv_pmos w=28.56u l=0.36u ng=42
+xdg4p vreg outp_dg vreg vwell sg13_lv_pmos w=25.84u l=0.36u ng=38
+xdg4n vreg outn_dg vreg vwell sg13_lv_pmos w=25.84u l=0.36u ng=38
+xrdg3p n3p n3p_dg 0 rppd w=0.5u l=6.68u
+xrdg3n n3n n3n_dg 0 rppd w=0.5u l=6.68u
+xrdg4p outp outp_dg 0 rppd w=0.5u l=5.63u
+xrdg4n outn outn_dg 0 rppd w=0.5u l=5.63u
+xbank3 n3p n3n t4 t3 t2 t1 t0 vreg 0 cap_bank scale=0.587 base=4.9
 xbank4 outp outn t4 t3 t2 t1 t0 vreg 0 cap_bank scale=0.781 base=11.6
 xsq3p n3p 0 cap_cmim w=2.83u l=2.83u
 xsq3n n3n 0 cap_cmim w=2.83u l=2.83u

@@ -42,10 +42,9 @@ xdgn vreg outn vreg vwell sg13_lv_pmos w=29.24u l=0.36u ng=43
 
 * trim bank
 * The bits are those of a C_unit node. The fixed part brings the node, buffer input
-* and drawn wiring included, to 802 fF at code 15. It is 15.5 fF below the shaper
-* nodes' share, a larger part of the node at the low codes of slow corners, so the
-* locked corner sits 2.9 % or more inside the 6 % window at every corner.
-xbank outp outn t4 t3 t2 t1 t0 vreg vss cap_bank scale=1 base=6.3
+* and drawn wiring included, to 818 fF at code 15, the same non-MIM share as the
+* shaper nodes, so the node ratios hold at every code.
+xbank outp outn t4 t3 t2 t1 t0 vreg vss cap_bank scale=1 base=21.8
 
 * next-stage replica
 xnext outp outn nextp nextn vreg vwell vss gm_unit

@@ -144,7 +144,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - moderate
      - The regulator is in the ``enc`` bench's ``.noise``, and its share is printed.
      - ``enc`` prints ``enc_rail_e``.
-     - The regulator alone gives 12.8 uV rms over 0.4 to 40 MHz at 1.1 mA (``regulator``, scratch ``.noise``). The ``enc`` share is in the README, with the caveat of R11 on the whole chip's AC.
+     - The regulator alone gives 12.8 uV rms over 0.4 to 40 MHz at 1.1 mA (``regulator``, scratch ``.noise``). The ``enc`` share is in the README. A ``.noise`` run does not use the deck's AC sources, so the superposition of R28 does not touch it.
    * - R23
      - The master's input common mode was the bench reference's DC, while the shaper units sit at their trip point, so the locked corner depended on a level set outside the IP.
      - serious

@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.benches import PULSE_AT  # noqa: E402
-from measure.extract import MeasureError, corner_at, group_delay  # noqa: E402
+from measure.extract import MeasureError, corner_at, group_delay, pulse_peak  # noqa: E402
 from measure.ngspice import FIGURE  # noqa: E402
 from measure.table import read_complex, read_wrdata  # noqa: E402
 
@@ -24,6 +24,10 @@ BAND_POINTS = 9
 TRIM_POINT_MV = 200.0
 CHAIN = "master_int and biquad1 extracted, other blocks schematic"
 DPI = 80
+
+# ideal chain for the pulse comparison: the CSA's design decay and the detector's 2 ns pulse
+CSA_DECAY = 50e-9
+CHARGE_TIME = 2e-9
 
 
 def run_folder(bench, corner):
@@ -189,6 +193,57 @@ def model_linearity():
     save(fig, "model_linearity.png")
 
 
+def width_at_half(t, v):
+    """Time between the half-peak crossings of a positive pulse."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.size < 3 or not np.all(np.isfinite(v)) or np.any(np.diff(t) <= 0):
+        raise MeasureError("pulse must be finite samples on a rising time axis")
+    k = int(np.argmax(v))
+    half = v[k] / 2
+    rise = np.nonzero(v[:k] < half)[0]
+    fall = np.nonzero(v[k:] < half)[0]
+    if rise.size == 0 or fall.size == 0:
+        raise MeasureError("pulse does not cross half its peak on both sides")
+    i, j = rise[-1], k + fall[0]
+    t_rise = np.interp(half, [v[i], v[i + 1]], [t[i], t[i + 1]])
+    t_fall = np.interp(half, [v[j], v[j - 1]], [t[j], t[j - 1]])
+    return t_fall - t_rise
+
+
+def bessel_pulse():
+    """12 fC pulse of the chain against an ideal fourth-order Bessel shaper of the same corner."""
+    from scipy import signal
+
+    t, (vdiff,) = read(read_wrdata, run_folder("linearity", "tt") / "pulse_12fc.txt", 1)
+    corner = figures("locked", "tt", ["f3db_mhz"])["f3db_mhz"] * 1e6
+    built = vdiff - np.mean(vdiff[t < PULSE_AT])
+    built_peak, built_time = pulse_peak(t, vdiff, PULSE_AT)
+
+    # draw the ideal chain on a uniform grid
+    grid = np.arange(-10e-9, t[-1] - PULSE_AT, 0.05e-9)
+    current = ((grid >= 0) & (grid < CHARGE_TIME)).astype(float)
+    b, a = signal.bessel(4, 2 * np.pi * corner, analog=True, norm="mag")
+    _, ideal, _ = signal.lsim((b, np.polymul(a, [1.0, 1.0 / CSA_DECAY])), current, grid - grid[0])
+    ideal_peak, ideal_time = pulse_peak(grid, ideal, 0.0)
+    ideal = ideal * built_peak / ideal_peak
+
+    after = t >= PULSE_AT
+    built_width = width_at_half(t[after], built[after])
+    ideal_width = width_at_half(grid[grid >= 0], ideal[grid >= 0])
+    print(f"tt at {corner / 1e6:.2f} MHz: peak at {1e9 * built_time:.1f} ns against {1e9 * ideal_time:.1f} ns, "
+          f"width at half peak {1e9 * built_width:.1f} ns against {1e9 * ideal_width:.1f} ns", flush=True)
+
+    fig, axis = plt.subplots(figsize=(5, 3.5))
+    axis.plot(1e9 * (t[after] - PULSE_AT), 1e3 * built[after], label="as built (linearity, 12 fC)")
+    axis.plot(1e9 * grid, 1e3 * ideal, "--", label=f"ideal Bessel, {corner / 1e6:.1f} MHz")
+    axis.set_xlabel("time after the charge pulse (ns)")
+    axis.set_ylabel("outp - outn (mV)")
+    axis.set_xlim(0, 120)
+    axis.legend(fontsize=7)
+    fig.suptitle(f"12 fC pulse against an ideal Bessel shaper, tt, same peak\n{CHAIN}", fontsize=9)
+    save(fig, "bessel_pulse_tt.png")
+
+
 def untuned_corners():
     """Print the tuning range and the -3 dB frequency at the trim point, interpolated in main's forced sweep."""
     for corner in CORNERS:
@@ -204,8 +259,8 @@ def untuned_corners():
 
 if __name__ == "__main__":
     OUT.mkdir(parents=True, exist_ok=True)
-    for step in (locked_response, pulses, tuning_range, lock_and_pulse, gm_well_bias, model_temperature,
-                 model_linearity):
+    for step in (locked_response, pulses, bessel_pulse, tuning_range, lock_and_pulse, gm_well_bias,
+                 model_temperature, model_linearity):
         print(f"plotting {step.__name__}", flush=True)
         step()
     print("corner before and after tuning", flush=True)

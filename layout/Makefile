@@ -25,7 +25,7 @@ $(LAYOUT)/gm_input.mag: layout/gm_input.tcl circuits/gm_input.sp
 $(LAYOUT)/cmfb_1p26.mag $(LAYOUT)/cmfb_1p42.mag &: layout/cmfb.tcl circuits/cmfb.sp
 	$(MAGIC) layout/cmfb.tcl
 
-$(LAYOUT)/biquad1.mag: layout/biquad1.tcl circuits/biquad1.sp $(LAYOUT)/gm_unit.mag $(LAYOUT)/gm_input.mag \
+$(LAYOUT)/biquad1.mag: layout/biquad1.tcl layout/extblock.py circuits/biquad1.sp $(LAYOUT)/gm_unit.mag $(LAYOUT)/gm_input.mag \
 		$(LAYOUT)/cmfb_1p26.mag $(LAYOUT)/cmfb_1p42.mag $(LAYOUT)/cap_bank_node1.mag $(LAYOUT)/cap_bank_node2.mag
 	$(MAGIC) layout/biquad1.tcl
 

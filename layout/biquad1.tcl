@@ -11,7 +11,11 @@ set bank2_cell cap_bank_node2
 # dummy gate loads on node 1 from circuits/biquad1.sp, finger width and count
 set dummy_w 0.68
 set dummy_l 0.36
-set dummy_fingers 72
+set dummy_fingers 66
+
+# series resistors between node 1 and its dummy gates, from circuits/biquad1.sp
+set res_w 0.5
+set res_l 6.46
 
 # buffer input replica plates from circuits/biquad1.sp
 set replica_w 3.0
@@ -22,6 +26,7 @@ set row_gap 2.0
 set line_pitch 1.0
 set line_width 0.4
 
+set project [pwd]
 set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $out_dir
 cd $out_dir
@@ -116,6 +121,21 @@ set dummy_pitch [expr {[lindex [where $dummy S1] 0] - $dummy_first}]
 set dummy_last [expr {$dummy_first + $dummy_fingers * $dummy_pitch}]
 set dummy_gate [lindex [where $dummy G] 1]
 
+# Take the series resistor back from GDS with EXTBlock added, read-only so that the marker stays.
+box values 0 0 0 0
+set generated [magic::gencell_makecell sg13g2::rppd w $res_w l $res_l guard 0 bar 0]
+lassign [where $generated R1] res_top_x res_top
+lassign [where $generated R2] res_bottom_x res_bottom
+set res_box [outline $generated]
+set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+load $generated
+gds write rppd_dummy_raw.gds
+puts [exec $python $project/layout/extblock.py rppd_dummy_raw.gds rppd_dummy.gds rppd_dummy]
+gds readonly true
+gds read [file normalize rppd_dummy.gds]
+gds readonly false
+set resistor rppd_dummy
+
 # The replica plate is generated before the top cell is opened, which then stays
 # the edit cell, so no paint can land in a subcell.
 box values 0 0 0 0
@@ -149,6 +169,7 @@ set rows [list \
 set y 0.0
 lassign $dummy_box dx1 dy1 dx2 dy2
 set dummy_height [expr {1.2 - 2 * $dy1 + 2 * $dy2 + 0.6 + 0.5}]
+set dummy_height [expr {max($dummy_height, 0.9 - $res_bottom + [lindex $res_box 3] + 1.2 - $row_gap)}]
 foreach {name cell nets} $rows {
     if {$cell eq "dummy"} {
         set row_y($name) $y
@@ -211,10 +232,28 @@ foreach net {n1p n1n} {
     rect metal2 [expr {$x_dummy + $dummy_first - 0.1}] [expr {$yd + $dummy_sd - 0.1}] \
         [expr {$x_dummy + $dummy_last + 0.1}] [expr {$yd + $dummy_sd + 0.1}]
     to_line vreg 2 [expr {$x_dummy + $dummy_last}] [expr {$yd + $dummy_sd}]
-    to_line $net 2 [expr {$x_dummy + $dummy_last - 0.3}] [expr {$yd + $dummy_gate}] 0.26
+    set gate_y($net) [expr {$yd + $dummy_gate}]
     set yd [expr {$yd + $dy2 + 0.6 - $dy1}]
 }
 rect nwell [expr {$x_strip - 0.5}] $oy [expr {$x_dummy + $dx2 + 0.5}] [expr {$oy + $dummy_height}]
+
+# Stand the two resistors left of the strip, off the tuned well. The generated heads
+# carry their own Via1, so the wiring starts on metal2. Each one's gate end is
+# the terminal nearer its dummy's gate bar, and its node end runs to the channel on
+# metal3, one below the strip and one above it, so the two runs never meet.
+set y_res [expr {$oy + 0.9 - $res_bottom}]
+set x_res(n1p) [expr {$x_strip - 7.0}]
+set x_res(n1n) [expr {$x_strip - 4.0}]
+foreach {net gate_end node_end} [list n1p $res_bottom $res_top n1n $res_top $res_bottom] {
+    set xr $x_res($net)
+    place $resistor $xr $y_res
+    set yg [expr {$y_res + $gate_end}]
+    set yn [expr {$y_res + $node_end}]
+    rect metal2 [expr {$xr - 0.13}] [expr {min($yg, $gate_y($net))}] [expr {$xr + 0.13}] [expr {max($yg, $gate_y($net))}]
+    rect metal2 [expr {$xr - 0.13}] [expr {$gate_y($net) - 0.13}] [expr {$x_dummy + $dummy_first + 0.3}] [expr {$gate_y($net) + 0.13}]
+    stack $xr $yn 2 3
+    to_line $net 3 $xr $yn 0.26
+}
 
 # wire the transconductor units
 # Every input, output and supply track of the unit reaches its right-hand edge.
@@ -330,6 +369,6 @@ foreach net {outp outn t4 t3 t2 t1 t0 vreg vwell vss} {
 select top cell
 puts "biquad1 bbox [box values]"
 save biquad1
-writeall force $replica $dummy
+writeall force $replica $dummy $resistor
 gds write biquad1.gds
 quit -noprompt

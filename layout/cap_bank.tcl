@@ -2,8 +2,8 @@
 
 # one cell for each scale and base in the netlists that place a drawn bank
 set banks {
-    cap_bank_master {1 6.3}
-    cap_bank_node1 {1.007 9.2}
+    cap_bank_master {1 21.8}
+    cap_bank_node1 {0.964 8.8}
     cap_bank_node2 {1.108 6.4}
 }
 

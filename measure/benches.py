@@ -8,7 +8,7 @@ import numpy as np
 
 from . import chain
 from .extract import (MeasureError, acquire_time, f3db, group_delay, group_delay_deviation, integrated_noise,
-                      lock_time, noise_shares, nonlinearity, pulse_peak, enc_electrons)
+                      lock_time, noise_shares, nonlinearity, pulse_peak, tail_fraction, unity_gain, enc_electrons)
 from .ngspice import environment, run
 from .table import read_complex, read_raw, read_wrdata
 
@@ -16,9 +16,13 @@ ELECTRON = 1.602176634e-19
 TARGET_HZ = 40e6
 BAND = 0.06
 
+# the shaper's corner over its master's unity-gain frequency, by design
+TRACKING_RATIO = TARGET_HZ / chain.REFERENCE_HZ
+
 # single pulses after the forced operating point
 PULSE_AT = 30e-9
 PULSE_STOP = 160e-9
+PULSE_PRINT = 0.2e-9
 
 
 def prepare():
@@ -155,31 +159,67 @@ def power_figures(figures, vdd, tolerance=0.01):
 
 def locked():
     env, folder = prepare()
-    for name, value in locked_figures(env, folder, probes=power_record()).items():
+    if trim_record():
+        figures = trim_comparison(env, folder)
+    else:
+        figures = locked_figures(env, folder, probes=power_record())
+    for name, value in figures.items():
         emit(name, value)
+
+
+def trim_record():
+    """True when LOCKED_TRIM_RECORD asks the locked bench for the trim comparison record."""
+    value = os.environ.get("LOCKED_TRIM_RECORD", "0")
+    if value not in ("0", "1"):
+        raise MeasureError(f"LOCKED_TRIM_RECORD is neither 0 nor 1: {value!r}")
+    if value == "1":
+        print("recorded run comparing the AC and transient trim searches", flush=True)
+    return value == "1"
+
+
+def trim_comparison(env, folder):
+    """Codes of the AC and the transient trim search on one die, without the lock."""
+    control = chain.trim_search("ac") + chain.trim_search("transient", label="transient")
+    figures, text = run(chain.deck(env, control), folder, "trim")
+    if 27.0 not in chain.temperatures_in_log(text):
+        raise MeasureError("the trim searches did not run at 27 C")
+    code, sweep_ac = chain.check_trim(figures, text)
+    code_transient, sweep_transient = chain.check_trim(figures, text, "transient")
+    return {"code": code, "code_transient": code_transient, "code_differs": float(code != code_transient),
+            "ugf_ac_mhz": sweep_ac[code] / 1e6, "ugf_transient_mhz": sweep_transient[code_transient] / 1e6}
+
+
+def tracking(corner, master_unity):
+    """Shaper corner against eight times its master's unity-gain frequency, in percent."""
+    if not (np.isfinite(corner) and np.isfinite(master_unity)) or corner <= 0 or master_unity <= 0:
+        raise MeasureError("corner and master frequency must be finite and positive")
+    return 100.0 * (corner / (TRACKING_RATIO * master_unity) - 1.0)
 
 
 def locked_figures(env, folder, table_name="shaper_ac.txt", deck_name="locked", probes=False):
     """Trim, lock and the locked shaper's AC figures, in the order printed."""
     table = folder / table_name
+    master_table = folder / "master_ac.txt"
     control = chain.trim_search() + chain.lock(env["SIGNOFF_TEMP"], chain.T_SETTLED)
     if probes:
         control += power_probes()
     control += chain.force() + (well_probe() if probes else []) + [
         f"let master_dc = {chain.MASTER_OUT_DC}",
         'echo "master_dc = $&master_dc"',
-    ] + chain.shaper_ac(table.name)
+    ] + chain.master_ac(master_table.name) + chain.shaper_ac(table.name)
     figures, text = run(chain.deck(env, control, probes=probes, **record_options()), folder, deck_name)
     check_temperatures(text, env["SIGNOFF_TEMP"])
     code, _ = chain.check_trim(figures, text)
     drift = chain.check_settled(figures)
     corner, deviation, delay = ac_figures(table)
+    master_unity = unity_gain(*read_complex(master_table))
     if "master_dc" not in figures:
         raise MeasureError("the master's DC output was not printed")
     master = figures["master_dc"]
     result = {"code": code, "well_fb_mv": 1e3 * figures["well_fb_v"], "well_drift_mv": 1e3 * drift,
               "f3db_mhz": corner / 1e6, "gd_dev_pct": deviation, "gd_dc_ns": delay * 1e9,
-              "master_dc_mv": 1e3 * abs(master)}
+              "master_dc_mv": 1e3 * abs(master), "master_unity_mhz": master_unity / 1e6,
+              "tracking_pct": tracking(corner, master_unity)}
     if probes:
         result.update(power_figures(figures, env_vdd(env)))
     return result
@@ -215,7 +255,7 @@ def band_from_sweep(fb_values, corners, merge=1e-3):
 def main():
     env, folder = prepare()
     wave = folder / "lock_wave.txt"
-    control = chain.trim_search() + chain.lock(env["SIGNOFF_TEMP"], step=chain.PULSE_STEP) + [
+    control = chain.trim_search() + chain.lock(env["SIGNOFF_TEMP"]) + [
         "let vdiff = v(outp) - v(outn)",
         "let isup = -i(vsup)",
         f"wrdata {wave.name} vfb vdiff isup",
@@ -265,6 +305,7 @@ def main():
     amplitude, peaking = pulse_peak(t[late], vdiff[late], t_pulse)
     emit("peak_mv", 1e3 * amplitude)
     emit("peaking_ns", 1e9 * peaking)
+    emit("tail_pct", 100.0 * tail_fraction(t[late], vdiff[late], t_pulse))
 
     # acquisition from both ends
     runs = {}
@@ -296,7 +337,7 @@ def enc():
         "set filetype=binary",
         f"write {noise.name}",
         f"alter @idet[pulse] = [ 0 {charge / 2e-9:g} {PULSE_AT:g} 0.2n 0.2n 1.8n 1 ]",
-        f"tran 0.1n {PULSE_STOP:g}",
+        f"tran {PULSE_PRINT:g} {PULSE_STOP:g}",
         "let vdiff = v(outp) - v(outn)",
         f"wrdata {pulse.name} vdiff",
     ]
@@ -322,7 +363,7 @@ def linearity():
     control = chain.trim_search() + chain.lock(env["SIGNOFF_TEMP"], chain.T_SETTLED) + chain.force()
     for q in charges:
         control += [f"alter @idet[pulse] = [ 0 {q * 1e-15 / 2e-9:g} {PULSE_AT:g} 0.2n 0.2n 1.8n 1 ]",
-                    f"tran 0.1n {PULSE_STOP:g}", "let vdiff = v(outp) - v(outn)",
+                    f"tran {PULSE_PRINT:g} {PULSE_STOP:g}", "let vdiff = v(outp) - v(outn)",
                     f"wrdata pulse_{q}fc.txt vdiff"]
     figures, text = run(chain.deck(env, control), folder, "linearity")
     check_temperatures(text, env["SIGNOFF_TEMP"])

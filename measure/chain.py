@@ -8,14 +8,13 @@ LEVELS = ["biquad1", "biquad2", "shaper", "tuning", "linphaseshaper"]
 CODES = range(32)
 T_ENABLE = 1e-6
 T_LOCK = 25e-6
-T_SETTLED = 20e-6
+T_SETTLED = 25e-6
 VREG = 1.25
 REFERENCE_HZ = 5e6
 
 # transient step limit, 50 points a reference cycle with trapezoidal integration
+# main's 12 fC peak reads 0.08 % above its value at a 2 ns limit.
 STEP = "4n"
-# finer step where a pulse is read inside the lock transient
-PULSE_STEP = "2n"
 
 # probes of the master integrator and the shaper input
 MASTER_OUT_DC = "v(xdut.xtuning.mastp) - v(xdut.xtuning.mastn)"
@@ -201,10 +200,40 @@ xdut vdda 0 vref ibias vreg det outp outn frefp frefn en t4 t3 t2 t1 t0 vctrl vw
 """
 
 
-# trim search by transient
-# The master's gain at 5 MHz is read from a short transient at each code,
-# since an AC run of the whole chip misreads it once mismatch makes the
-# operating point asymmetric.
+# AC sources
+# An AC run answers every AC source of the deck at once, so each reading
+# keeps only the source of its own path.
+DETECTOR_AC = 1.0
+REFERENCE_AC = 0.5
+
+
+def ac_path(path):
+    """Control lines that leave only the detector's or the reference's AC source on."""
+    if path not in ("detector", "reference"):
+        raise ValueError(f"no AC path {path!r}")
+    detector = DETECTOR_AC if path == "detector" else 0
+    reference = REFERENCE_AC if path == "reference" else 0
+    return [f"alter @idet[acmag] = {detector:g}",
+            f"alter @vfp[acmag] = {reference:g}",
+            f"alter @vfn[acmag] = {reference:g}"]
+
+
+# master sweep around the unity-gain frequency
+MASTER_SWEEP = "ac dec 100 0.5meg 50meg"
+
+
+def master_ac(table):
+    """Control lines of one AC run that write the master's transfer from the reference alone."""
+    return ac_path("reference") + [
+        MASTER_SWEEP,
+        f"let master = ({MASTER_OUT_DC})/({MASTER_IN_DIFF})",
+        "let master_re = real(master)",
+        "let master_im = imag(master)",
+        f"wrdata {table} master_re master_im",
+    ]
+
+
+# trim search
 TRIM_START = 15
 TRIM_STEPS = 8
 TRIM_SETTLE = 1.6e-6
@@ -213,33 +242,51 @@ TRIM_SLOPE = 0.0484
 MASTER_DC_GAIN = 8.0
 
 
-def trim_search():
+def trim_search(method="ac", label="trim"):
     """Control lines that find the code nearest 5 MHz at 27 C with en low.
 
-    Each step measures one code, estimates the unity-gain frequency from the
-    gain at 5 MHz, and predicts the next code from the bank's slope, kept
-    strictly between the highest code above 5 MHz and the lowest below.
-    The search ends once those two codes are adjacent or at a bank end.
+    Each step measures the master's unity-gain frequency at one code and
+    predicts the next code from the bank's slope, kept strictly between the
+    highest code above 5 MHz and the lowest below. The search ends once
+    those two codes are adjacent or at a bank end. The AC method reads the
+    frequency where the master's gain falls through 1 with the reference
+    alone driving. The transient method estimates it from the gain at 5 MHz
+    over whole cycles and an assumed DC gain, and is kept for the record
+    that compares the two.
     """
+    if method not in ("ac", "transient"):
+        raise ValueError(f"no trim method {method!r}")
     lines = ["option temp=27", "alter @ven[pwl] = [ 0 0 1 0 ]",
              f"set code = {TRIM_START}", "set up = -1", "set dn = 32",
              "set ugf_up = 0", "set ugf_dn = 0", "set step = 0", "set searching = 1"]
+    if method == "ac":
+        lines += ac_path("reference")
     body = ["* set the code"]
     for code in CODES:
         body += [f"if $code = {code}", set_code(code), "end"]
+    if method == "ac":
+        body += [
+            "* frequency where the gain falls through 1",
+            MASTER_SWEEP,
+            f"let gain = mag(({MASTER_OUT_DC})/({MASTER_IN_DIFF}))",
+            "meas ac ugf when gain=1 fall=1",
+        ]
+    else:
+        body += [
+            "* gain at 5 MHz over whole cycles",
+            f"tran {STEP} {TRIM_STOP:g}",
+            f"let vin = {MASTER_IN_DIFF}",
+            f"let vout = {MASTER_OUT_DC}",
+            f"meas tran in_rms rms vin from={TRIM_SETTLE:g} to={TRIM_STOP:g}",
+            f"meas tran in_avg avg vin from={TRIM_SETTLE:g} to={TRIM_STOP:g}",
+            f"meas tran out_rms rms vout from={TRIM_SETTLE:g} to={TRIM_STOP:g}",
+            f"meas tran out_avg avg vout from={TRIM_SETTLE:g} to={TRIM_STOP:g}",
+            "let gain = sqrt(out_rms^2 - out_avg^2) / sqrt(in_rms^2 - in_avg^2)",
+            f"let ugf = {REFERENCE_HZ:g} * gain / sqrt(1 - gain^2 / {MASTER_DC_GAIN ** 2:g})",
+        ]
     body += [
-        "* gain at 5 MHz over whole cycles",
-        f"tran {STEP} {TRIM_STOP:g}",
-        f"let vin = {MASTER_IN_DIFF}",
-        f"let vout = {MASTER_OUT_DC}",
-        f"meas tran in_rms rms vin from={TRIM_SETTLE:g} to={TRIM_STOP:g}",
-        f"meas tran in_avg avg vin from={TRIM_SETTLE:g} to={TRIM_STOP:g}",
-        f"meas tran out_rms rms vout from={TRIM_SETTLE:g} to={TRIM_STOP:g}",
-        f"meas tran out_avg avg vout from={TRIM_SETTLE:g} to={TRIM_STOP:g}",
-        "let gain = sqrt(out_rms^2 - out_avg^2) / sqrt(in_rms^2 - in_avg^2)",
-        f"let ugf = {REFERENCE_HZ:g} * gain / sqrt(1 - gain^2 / {MASTER_DC_GAIN ** 2:g})",
         "let c = $code",
-        'echo "trim step $&c $&ugf"',
+        f'echo "{label} step $&c $&ugf"',
         "* narrow the bracket",
         f"if ugf ge {REFERENCE_HZ:g}",
         "  set up = $code",
@@ -278,10 +325,12 @@ def trim_search():
         "    end",
         "  end",
         "end",
-        'echo "code = $code"',
+        'echo "' + ("code" if label == "trim" else f"{label}_code") + ' = $code"',
     ]
     for code in CODES:
         lines += [f"if $code = {code}", set_code(code), "end"]
+    if method == "ac":
+        lines += ac_path("detector")
     lines.append(f"alter @ven[pwl] = [ 0 0 {T_ENABLE:g} 0 {T_ENABLE + 1e-9:g} {VREG} ]")
     return lines
 
@@ -358,7 +407,7 @@ def force(value="$vlock_value"):
 
 def shaper_ac(table):
     """Control lines of one AC run that write the shaper's complex transfer."""
-    return [
+    return ac_path("detector") + [
         "ac dec 100 100k 1g",
         f"let shaper = {SHAPER_OUT}/{SHAPER_IN}",
         "let shaper_re = real(shaper)",
@@ -381,13 +430,13 @@ def temperatures_in_log(text):
     return temps
 
 
-def trim_steps(text):
+def trim_steps(text, label="trim"):
     """Codes and unity-gain estimates that the search printed, in order."""
     from .extract import MeasureError
     steps = []
     for line in text.splitlines():
         fields = line.split()
-        if fields[:2] != ["trim", "step"]:
+        if fields[:2] != [label, "step"]:
             continue
         try:
             code, ugf = int(fields[2]), float(fields[3])
@@ -399,7 +448,7 @@ def trim_steps(text):
     return steps
 
 
-def check_trim(figures, text):
+def check_trim(figures, text, label="trim"):
     """Recompute the chosen code from the printed steps and refuse a broken search.
 
     Codes at or above 5 MHz must all lie below the codes under it, and the
@@ -407,7 +456,7 @@ def check_trim(figures, text):
     ended at a bank end. The nearer of the two is the code.
     """
     from .extract import MeasureError
-    steps = trim_steps(text)
+    steps = trim_steps(text, label)
     if not steps:
         raise MeasureError("the trim search printed no step")
     sweep = dict(steps)
@@ -430,6 +479,7 @@ def check_trim(figures, text):
         if dn - up != 1:
             raise MeasureError(f"the search ended with codes {up} and {dn} not adjacent")
         chosen = up if sweep[up] - REFERENCE_HZ <= REFERENCE_HZ - sweep[dn] else dn
-    if "code" not in figures or int(figures["code"]) != chosen:
-        raise MeasureError(f"deck chose code {figures.get('code')}, steps give {chosen}")
+    key = "code" if label == "trim" else f"{label}_code"
+    if key not in figures or int(figures[key]) != chosen:
+        raise MeasureError(f"deck chose code {figures.get(key)}, steps give {chosen}")
     return chosen, sweep

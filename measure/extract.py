@@ -42,6 +42,43 @@ def f3db(freq, response):
     return float(np.exp(x0 + (target - y0) * (x1 - x0) / (y1 - y0)))
 
 
+def unity_gain(freq, response):
+    """First frequency where |H| falls through 1, interpolated in log frequency and dB.
+
+    An integrator's gain falls through unity once. A response that starts
+    below 1, or never reaches it within the sweep, has no such point.
+    """
+    freq, response = _arrays(freq, response)
+    magnitude = np.abs(response)
+    if magnitude[0] <= 1:
+        raise MeasureError("gain is at or below 1 at the lowest frequency")
+    below = np.nonzero(magnitude < 1)[0]
+    if below.size == 0:
+        raise MeasureError("gain never falls through 1 within the sweep")
+    k = below[0]
+    x0, x1 = np.log(freq[k - 1]), np.log(freq[k])
+    y0, y1 = np.log(magnitude[k - 1]), np.log(magnitude[k])
+    return float(np.exp(x0 - y0 * (x1 - x0) / (y1 - y0)))
+
+
+def tail_fraction(time, voltage, t_start, delay=1e-6):
+    """Pulse level `delay` after its peak over the peak, both above the pre-pulse baseline.
+
+    A positive value is a tail of the pulse's own sign, a negative one an
+    undershoot. A waveform that ends before the delay is refused.
+    """
+    time, voltage = _arrays(time, voltage)
+    amplitude, t_peak = pulse_peak(time, voltage, t_start)
+    t_read = t_start + t_peak + delay
+    if time[-1] < t_read:
+        raise MeasureError(f"waveform ends {1e9 * (t_read - time[-1]):.0f} ns before the tail is read")
+    before = time < t_start
+    count = np.count_nonzero(before)
+    baseline = float(np.mean(voltage[before][-max(2, count // 4):]))
+    level = float(np.interp(t_read, time, voltage)) - baseline
+    return level / amplitude
+
+
 def group_delay(freq, response):
     """Group delay -d(phase)/d(omega) of a complex response, at each frequency."""
     freq, response = _arrays(freq, response)

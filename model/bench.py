@@ -19,7 +19,7 @@ def predict(env, folder, temp=None, name="model"):
 
     # trim at 27 C
     print("model: master gain at 5 MHz over the codes, 27 C", flush=True)
-    code, ugf = gmc.trim_code(blocks.master_trim(env, folder))
+    code, ugf = gmc.trim_code(*blocks.master_trim(env, folder))
 
     # lock at the corner temperature
     print(f"model: master and unit over the well bias, {temp:g} C, code {code}", flush=True)
@@ -127,7 +127,7 @@ RECORD_BIASES = (("fb0", 0.0), ("trim", 0.2), ("fb400", 0.4))
 def temperature_record():
     """Tuning range and locked corner of the model over 10 to 70 C, at the code trimmed at 27 C."""
     env, folder = prepare()
-    code, _ = gmc.trim_code(blocks.master_trim(env, folder))
+    code, _ = gmc.trim_code(*blocks.master_trim(env, folder))
     emit("model_code", code)
     rows = []
     for temp in RECORD_TEMPS:

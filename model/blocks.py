@@ -175,13 +175,17 @@ MASTER_GAIN = "abs((v(mastp) - v(mastn)) / (v(mip) - v(min)))"
 
 
 def trim_control():
-    """Master gain at 5 MHz for every code, at 27 C with the well at the trim point."""
+    """Master gain at 5 MHz and at 100 kHz for every code, at 27 C with the well at the trim point."""
     lines = ["set num_threads=1", "option temp=27"]
     for code in CODES:
         lines += set_code_lines(code)
         lines += [f"ac lin 1 {REFERENCE_HZ:g} {REFERENCE_HZ:g}",
                   f"let g = {MASTER_GAIN}",
-                  f'echo "trim_gain {code} $&g"', "destroy"]
+                  'set gain = "$&g"',
+                  "destroy",
+                  "ac lin 1 100k 100k",
+                  f"let g0 = {MASTER_GAIN}",
+                  f'echo "trim_gain {code} $gain $&g0"', "destroy"]
     return lines
 
 
@@ -224,13 +228,13 @@ def read_rows(text, key, width):
 
 
 def master_trim(env, folder):
-    """Master gain at 5 MHz against code, at 27 C and the trim point."""
+    """Master gain at 5 MHz and its DC gain against code, at 27 C and the trim point."""
     deck = master_deck(env) + "\n.control\n" + "\n".join(trim_control()) + "\n.endc\n.end\n"
     _, text = run(deck, folder, "model_trim")
-    rows = read_rows(text, "trim_gain", 2)
+    rows = read_rows(text, "trim_gain", 3)
     if [int(c) for c in rows[:, 0]] != list(CODES):
         raise MeasureError("the trim deck did not print every code once, in order")
-    return rows[:, 1]
+    return rows[:, 1], rows[:, 2]
 
 
 def master_sweep(env, folder, temp, code, name="model_sweep"):

@@ -18,13 +18,14 @@ def master_ugf(gain, reference=REFERENCE_HZ, dc_gain=MASTER_DC_GAIN):
     return reference * gain / np.sqrt(1 - (gain / dc_gain) ** 2)
 
 
-def trim_code(gains):
+def trim_code(gains, dc_gains=MASTER_DC_GAIN):
     """Code whose master unity-gain frequency lies nearest the reference, at 27 C and the trim point.
 
     The frequency must fall as the code adds capacitance. Of the last code
     at or above the reference and the first below, the nearer is taken.
+    The master's DC gain may be given for each code.
     """
-    ugf = master_ugf(gains)
+    ugf = master_ugf(gains, dc_gain=np.asarray(dc_gains, dtype=float))
     if ugf.size != 32:
         raise MeasureError(f"need the gain at 32 codes, got {ugf.size}")
     if np.any(np.diff(ugf) >= 0):

@@ -6,7 +6,7 @@ from scipy import signal
 
 from measure.extract import (MeasureError, acquire_time, corner_at, enc_electrons, f3db, group_delay,
                              group_delay_deviation, integrated_noise, lock_time, nonlinearity,
-                             pulse_peak, worst)
+                             pulse_peak, tail_fraction, unity_gain, worst)
 
 CORNER = 40e6
 
@@ -260,3 +260,81 @@ def test_acquire_refuses_one_run_and_garbage():
 def test_acquire_final_beyond_sweep_is_whole_window():
     runs = {"low": released(0.0, 0.2, 1e-6), "high": released(0.4, 0.35, 1e-6)}
     assert acquire_time(runs, 0.17, np.inf, 1e-6, FB_SWEEP, F_SWEEP) == pytest.approx(24e-6)
+
+
+# unity-gain frequency
+def integrator(unity, dc_gain=5.4, f_max=50e6):
+    """Lossy integrator A / (1 + s A / wu) with unity-gain frequency near `unity`."""
+    freq = np.logspace(5, np.log10(f_max), 400)
+    s = 2j * np.pi * freq
+    return freq, dc_gain / (1 + s * dc_gain / (2 * np.pi * unity))
+
+
+def test_unity_gain_known_answer():
+    freq, h = integrator(5e6)
+    exact = 5e6 * np.sqrt(1 - 1 / 5.4 ** 2)
+    assert unity_gain(freq, h) == pytest.approx(exact, rel=1e-3)
+
+
+def test_unity_gain_catches_doubled_frequency():
+    freq, h = integrator(10e6)
+    assert unity_gain(freq, h) == pytest.approx(2 * 5e6 * np.sqrt(1 - 1 / 5.4 ** 2), rel=1e-3)
+
+
+def test_unity_gain_refuses_rising_gain():
+    freq, h = integrator(5e6)
+    with pytest.raises(MeasureError):
+        unity_gain(freq, 1 / h)
+
+
+def test_unity_gain_refuses_sweep_without_crossing():
+    freq, h = integrator(5e6, f_max=3e6)
+    with pytest.raises(MeasureError):
+        unity_gain(freq, h)
+
+
+def test_unity_gain_refuses_garbled_input():
+    freq, h = integrator(5e6)
+    h[10] = np.nan
+    with pytest.raises(MeasureError):
+        unity_gain(freq, h)
+    with pytest.raises(MeasureError):
+        unity_gain(freq[::-1], h)
+
+
+# pulse tail
+def exponential_tail(tau=200e-9, floor=0.0, sign=1.0):
+    """Peak of 1 at 20 ns after a 10 ns rise, then a decay with `tau` to `floor`."""
+    t = np.linspace(0, 3e-6, 30001)
+    rise = np.clip((t - 10e-9) / 10e-9, 0, 1)
+    decay = np.where(t > 20e-9, floor + (1 - floor) * np.exp(-(t - 20e-9) / tau), 1.0)
+    return t, sign * np.where(t <= 20e-9, rise, decay)
+
+
+def test_tail_known_answer():
+    t, v = exponential_tail()
+    assert tail_fraction(t, v, 5e-9) == pytest.approx(np.exp(-5), abs=2e-4)
+
+
+def test_tail_catches_doubled_time_constant():
+    t, v = exponential_tail(tau=400e-9)
+    assert tail_fraction(t, v, 5e-9) == pytest.approx(np.exp(-2.5), abs=2e-4)
+
+
+def test_tail_undershoot_is_negative_for_either_sign():
+    assert tail_fraction(*exponential_tail(tau=100e-9, floor=-0.05), 5e-9) == pytest.approx(-0.05, abs=1e-3)
+    assert tail_fraction(*exponential_tail(tau=100e-9, floor=-0.05, sign=-1.0), 5e-9) == pytest.approx(-0.05, abs=1e-3)
+
+
+def test_tail_refuses_short_waveform():
+    t, v = exponential_tail()
+    keep = t < 0.8e-6
+    with pytest.raises(MeasureError):
+        tail_fraction(t[keep], v[keep], 5e-9)
+
+
+def test_tail_refuses_garbled_input():
+    t, v = exponential_tail()
+    v[100] = np.inf
+    with pytest.raises(MeasureError):
+        tail_fraction(t, v, 5e-9)

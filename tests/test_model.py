@@ -62,6 +62,17 @@ def test_trim_code_known_answer():
     assert ugf[12] > 5e6 > ugf[13]
 
 
+def test_trim_code_with_measured_dc_gain():
+    gm, c = 200e-6, 6.4e-12
+    steps = c * (1 + 0.05 * (np.arange(32) - 15))
+    gains = ideal_master_gain(gm, steps, dc_gain=5.4)
+    code, ugf = gmc.trim_code(gains, np.full(32, 5.4))
+    assert code == 15
+    assert ugf[15] == pytest.approx(gm / (2 * np.pi * c), rel=1e-9)
+    with pytest.raises(MeasureError):
+        gmc.trim_code(gains, np.full(32, 0.5))
+
+
 def test_trim_code_takes_nearer_either_side():
     # 5.06 MHz above against 4.90 MHz below, and 5.14 against 4.98
     for above, below, expected in ((5.06e6, 4.90e6, 7), (5.14e6, 4.98e6, 8)):

@@ -128,3 +128,20 @@ def test_power_record_switch(monkeypatch):
     monkeypatch.setenv("POWER_BY_BLOCK", "yes")
     with pytest.raises(MeasureError):
         benches.power_record()
+
+
+# tracking against the master
+def test_tracking_known_answer():
+    assert benches.tracking(40e6, 5e6) == pytest.approx(0.0, abs=1e-12)
+    assert benches.tracking(38e6, 5e6) == pytest.approx(-5.0, rel=1e-9)
+
+
+def test_tracking_catches_factor_of_two_and_sign():
+    assert benches.tracking(40e6, 10e6) == pytest.approx(-50.0, rel=1e-9)
+    assert benches.tracking(42e6, 5e6) == pytest.approx(5.0, rel=1e-9)
+
+
+def test_tracking_refuses_garbled_input():
+    for corner, master in ((float("nan"), 5e6), (40e6, 0.0), (-40e6, 5e6)):
+        with pytest.raises(MeasureError):
+            benches.tracking(corner, master)

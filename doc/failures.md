@@ -34,7 +34,7 @@ Each entry gives what failed, its cause and the fix. Every figure comes from the
 | main bench | The lock band phase stopped with an invalid `vlock`. | A `meas` result lives in its analysis's plot, and the acquisition transients had started new plots. | The locked vctrl is kept in a control-language variable. |
 | main bench | At a locked corner of 45 MHz the bench stopped with "forced sweep does not span the lock band" and printed no power or pulse. | The sweep covered only 0.12 V of vctrl around the locked value. | The sweep now covers the whole well range, an edge beyond it is open, and a band that no forward bias reaches gives the whole window. |
 | enc bench | The bench stopped with "noise sweep does not span the band". | A sweep of 20 points a decade from 1 kHz ends on a grid point, 1.995 GHz, short of 2 GHz. | The sweep runs to 2.5 GHz and the integration stops at 2 GHz. |
-| trim search | With a 5 mV source at the master's input the trim search chose code 31 and the chain locked at 28.8 MHz. | The AC analysis of the whole chip gives the rail 4.2 kOhm at 400 kHz where a transient gives 114 Ohm, and with an asymmetric operating point the differential drive reaches the rail, so the master's AC gain reads 8 at 5 MHz where a 10 mV transient reads 1.0. The anomaly needs both the CSA pair and the shaper in the deck. | The search reads the master's gain at 5 MHz from a 2.6 us transient at each code it tries, and predicts the next code from the bank's slope. It needs two or three steps, and tt trims to the same code 13 as the AC search did on the same netlist (`locked`, tt). |
+| trim search | With a 5 mV source at the master's input the AC trim search chose code 31 and the chain locked at 28.8 MHz. | An AC run answers every AC source of the deck at once. The detector's current source carried `ac 1` (1 A) beside the reference's `ac 0.5`, so the master's AC reading was mostly the CSA's response to 1 A, and the offset only made that visible. The cause first recorded here (an AC rail impedance of 4.2 kOhm against 114 Ohm in a transient) was most likely the same superposition, although the rail's AC impedance was not read again. | Every AC reading now keeps only its own path's source (`alter @idet[acmag] = 0` before the master's runs). With that, the AC trim search picks code 14 under the 5 mV offset and the chain locks at 39.175 MHz, where the transient search had given 39.174 MHz (`LOCKED_MASTER_OFFSET=5e-3 signoff sim signoff/linphaseshaper.toml locked --corner tt --samples 0`). The search is AC again. |
 | well_bias | At slow_cold the loop stopped at 321 mV of forward bias, short of the 0.4 V end, while the master needed 392 mV at code 0 (`tuning_loop`). With the OTA pulling fully down the bias reached only 367 to 372 mV at the three corners (deck of error_ota and well_bias). | The clamp was an NMOS follower on vctrl in weak inversion. Its gate-source voltage did not track the follower's PMOS, and it drew current far below 0.4 V, which the loop had to supply as an error. | A comparator against a 0.4 V divider tap cuts the OTA's pull-down through a switch in series with its cascode. The bias now stops at 404 to 405 mV at tt, slow_cold and fast_hot with 7 to 8 mV of relaxation ripple, and the comparator draws nothing from the loop below that. |
 | master_int | The locked corner is 44.2 MHz at slow_cold and 36.9 MHz at fast_hot, with the master on frequency (`locked`). | The master's 4-high stack gives a gm ratio to the unit that moves over process (R15), and its bank is rescaled at tt only. | Open. The master is rebuilt from eight of the unit's cells by construction. |
 | shaper | INL is 3.2 to 3.6 % over 1 to 12 fC (`linearity`), while the CSA alone stays within 1 %. | The shaper compresses the 213 mV single-ended step, from 16.5 mV/fC at 1 fC to 12.8 mV/fC at 12 fC. | Open. |
@@ -60,3 +60,6 @@ Each entry gives what failed, its cause and the fix. Every figure comes from the
 | enc | The `enc` bench stopped with "Noise simulation is not (yet) supported with 'option KLU'". | ngspice's noise analysis runs only on the Sparse solver. | The bench switches to Sparse (`option sparse`) after the lock and before the noise run. |
 | lock transient | A `locked` run still took 8.5 minutes on KLU, so CI ran about an hour. | Gear integration damps the 5 MHz reference by an amount that grows with the step, which is why the lock had needed a 2 ns limit (the lock transient entry above). | Trapezoidal integration with a 4 ns limit, in the trim search too. At tt a scratch copy of `locked` trims through the same codes with unity-gain estimates within 0.006 %, locks at 196.76 mV against 196.77 and reads 39.278 MHz against 39.279, in 3.5 minutes. `main` keeps 2 ns in the lock transient that carries its pulse. |
 | model, large-signal | The large-signal model put the INL at 0.29 % at tt and 1.52 % at fast_hot, where `linearity` reads 1.38 and 2.87 %, and its 12 fC peak 6 to 7 % above the transistors' (`make model-linearity`). | Most likely the common mode of node 1, which falls with the step in the circuit while the model's tables hold every output at the trip point, with the CSA's own nonlinearity and the voltage dependence of the node gate capacitance. A 40 mV lower input common mode on the unit moved the model's INL by less than 0.05 % (scratch run). | Open. The record is kept as the model's figure and does not stand in for the `linearity` bench. |
+| tuning loop | With the loop locked and only the reference driving, the master's unity-gain frequency spread 3.0 % (sigma) over tt mismatch samples 1 to 10 of the tuning loop alone, and sample 2 never locked (scratch deck of the loop alone, mismatch in one block at a time). | The error OTA's 4/2 um pair and 2 um2 mirrors gave 2.9 mV of offset sigma, 2.4 % of the error, against the squarers' 2.5 mV for 1 % of amplitude. The squarers gave 0.6 and 0.7 % and the buffers' tails 0.3 % each. | The OTA's pair is 16/4 um and its mirrors have four times the area. The squarers run near weak inversion from their own large diode, which doubles their output for 1 % of amplitude, and the buffer tails are stacks of four 16/1 um devices. The same deck reads 0.67 % sigma and -1.20 % at worst. |
+| error_ota | With the larger squarer output the loop rang after enable, the forward bias swinging from 152 to 217 mV before it settled (`tuning_loop`, tt). | The loop gain had doubled with the same 1.5 pF loop capacitor. | 3.4 pF. `tuning_loop` acquires in 6.2, 9.1 and 7.3 us at tt, slow_cold and fast_hot. |
+| biquad1 | With its damping moved to node 1, biquad 1 met biquad1_q (0.515, 0.530 and 0.500) and the chain's INL fell to 0.36, 0.36 and 0.57 %, but the chain read 38.41, 40.99 and 36.14 MHz with 5.1, 6.7 and 6.8 % of group-delay deviation at tt, slow_cold and fast_hot (`locked`, `linearity`, `signoff run signoff/biquad1.toml`, extracted). | Node 1 then carries four unit outputs and the input stage, 511 fF of fixed capacitance, so biquad 1 sits near 50 MHz with Q 0.50 at the master's code, far from the Bessel 57.21 MHz. No refit of biquad 2 or of node 2 then gave both a flat delay and a centred corner at all three corners (scratch AC grids of the shaper at each corner's code and lock bias), and the corner spread over the corners grew from 5.4 to 12.6 %. | Not kept. Biquad 1's damping stays on node 2. |
