@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and had only the requirements and the plan. A second round read the revised plan against the specification and checked the first transistor netlists. Each finding below has a failing case, a fix and the run that covers it. You can rerun a bench with ``signoff sim signoff/linphaseshaper.toml BENCH --corner CORNER --samples 0``. The last column says what that run showed, on the schematic with the master and biquad 1 extracted in the whole-chain benches, and the README's results table gives every row's figure.
+The plan was reviewed before design work by reviewers who had no part in it and had only the requirements and the plan. A second round read the revised plan against the specification and checked the first transistor netlists. A third round (R25 to R33) reproduced the corners and the drawn blocks and measured the locked corner's error sources. Each finding below has a failing case, a fix and the run that covers it. You can rerun a bench with ``signoff sim signoff/linphaseshaper.toml BENCH --corner CORNER --samples 0``. The last column says what that run showed, on the schematic with the master and biquad 1 extracted in the whole-chain benches, and the README's results table gives every row's figure.
 
 .. list-table::
    :header-rows: 1
@@ -157,5 +157,59 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Every shaper node and the master node carry the same non-MIM fraction.
      - The unit's sizing note, then ``locked`` at slow_cold and fast_hot.
      - Built with the drawn wiring counted: the non-MIM fractions are 53.6 to 56.1 % of every shaper node and 55 % of the master at tt, and the shaper nodes track one another within 0.4 % from code 0 to 31 (scratch sum of extracted and schematic capacitances). The master's fixed plate is 15.5 fF below the nodes' share, which centres the locked corner in its window (``doc/failures.md``): 39.28, 40.80 and 38.72 MHz at tt, slow_cold and fast_hot (``locked``).
+   * - R25
+     - The built poles are not Bessel: biquad 1 near 41 MHz with Q 0.54 and biquad 2 near 59 MHz with Q 1.15, while a Bessel node 2 of biquad 1 allows about 325 fF of fixed capacitance and carries 535 fF. ``biquad1_q`` read 0.557, 0.570 and 0.542.
+     - serious
+     - One attempt at Bessel poles with biquad 1's damping on node 1 and node 2's wiring cut. It did not fit and was not kept (``doc/failures.md``). The pole set kept is stated in the README and the datasheet, with its 12 fC pulse against an ideal Bessel shaper of the same corner.
+     - ``model`` prints each biquad's f0 and Q at the locked code. ``signoff run signoff/biquad1.toml``. ``make plots`` for the pulse.
+     - With the damping on node 1, node 1 carried 511 fF of fixed capacitance and biquad 1 sat near 50 MHz with Q 0.50 at the master's code. biquad1_q met (0.515, 0.530, 0.500), but the chain read 38.41, 40.99 and 36.14 MHz with up to 6.8 % of group-delay deviation. As built, the model puts biquad 1 at 43.3 MHz with Q 0.538 and biquad 2 at 62.3 MHz with Q 1.06 at tt. biquad1_q now reads 0.505, 0.497 and 0.510 (R32), met. The 12 fC pulse peaks 18.1 ns after the charge against 16.9 ns for an ideal Bessel shaper of the same corner (39.50 MHz, 50 ns CSA decay), and is 49.0 ns wide at half peak against 43.6 ns (make plots, from linearity at tt).
+   * - R26
+     - The loop's own error reached 4 %: the master's unity-gain frequency at lock read 4.896 to 5.207 MHz over tt samples 1 to 6.
+     - serious
+     - Mismatch in one block at a time in a deck of the loop alone. The error OTA gave most of it (2.4 % sigma). Its pair is now 16/4 um and its mirrors have four times the area, the squarers run near weak inversion from a large diode of their own, which doubles their output for 1 % of amplitude, and the buffer tails are stacks of four 16/1 um devices. The buffer gain was already set mostly by its resistors (9.4 % more tail current moved it by 0.52 %), so its resistors were kept.
+     - Scratch deck of the tuning loop alone over tt seeds 1 to 10. ``locked`` prints ``master_unity_mhz`` at every corner and sample.
+     - Loop alone, sigma over 10 seeds: 3.03 % before (sample 2 never locked) and 0.67 % after, worst -1.20 %. By block after: squarers 0.33 and 0.47 %, OTA 0.18 %, buffers 0.10 and 0.08 %, master 0.04 %. In the chain, ``master_unity_mhz`` reads -1.4 to +1.4 % of 5 MHz at tt, -1.8 to +0.7 % at slow_cold and -1.5 to +2.2 % at fast_hot over the 30 samples.
+   * - R27
+     - The budget had no term for the shaper's own spread, and sample 6 sat 6.4 % below eight times its master's unity-gain frequency at every corner.
+     - serious
+     - Sample 6 was split in a scratch copy of the whole chain with the kit's draws kept per device and switched per part: the master's own cell gave -3.73 %, the shaper -2.65 % and the loop -1.3 %. Over seeds 1 to 10 at tt the shaper alone spreads 1.88 % (largest parts biquad 1's xint2, its CMFB and feedback unit, about 1 % each) and the master's unity-gain frequency alone 3.09 %. Longer CMFF and cross-pair devices did not lower the shaper's sigma (2.11 % at L = 2.4 um). A larger C_unit was not tried.
+     - ``locked`` prints ``tracking_pct`` at every corner and sample. Scratch mismatch runs of the shaper alone at a fixed well.
+     - ``tracking_pct`` over the 30 samples reads -4.2 to +1.4 % at tt, -3.0 to +4.3 % at slow_cold and -4.0 to +0.2 % at fast_hot, a sigma of 1.9, 2.4 and 1.6 %. f3db_mismatch is met: 38.45 to 40.76 MHz at tt, 38.85 to 41.56 at slow_cold and 38.03 to 40.94 at fast_hot (the signoff run of .ci/run).
+   * - R28
+     - With the detector at ``ac 1`` beside the reference's ``ac 0.5``, an AC reading of the master read 145 MHz of unity-gain frequency. The recorded AC anomaly was most likely this.
+     - moderate
+     - Every AC reading keeps only its own path's source. The trim search is AC again: it reads the frequency where the master's gain falls through 1. The failure note is corrected.
+     - ``make trim-compare`` runs both searches on every corner and sample of f3db_mismatch. ``locked`` with a 5 mV source at the master's input.
+     - 27 of 33 dice got the same code. The other six differ by one code at near-ties, and in each the transient search read the same code 0.3 to 1.6 % higher, because it assumes a master DC gain of 8 where the master has 4.4 to 6.6. The AC search is used, since it reads the specification's own quantity. Under the 5 mV offset it picks code 14 and locks at 39.175 MHz (the transient search gave 39.174).
+   * - R29
+     - Over mismatch the group-delay deviation reached 10.4 % at slow_cold from a doublet below 1 MHz.
+     - moderate
+     - Checked with the sources separated. ``main`` prints ``tail_pct``.
+     - ``locked`` over the mismatch samples, ``main`` at each corner.
+     - The deviation is still there (up to 22.8 % at tt, 15.4 at slow_cold and 14.9 at fast_hot), and it sits at the sweep's first points: in tt sample 3 the delay is 7.70 ns at 100 kHz and 9.45 ns at 300 kHz, against 9.17 ns at every frequency without mismatch. That difference is 1.1 mrad of phase at 100 kHz. The pulse's level 1 us after its peak is -0.038, -0.050 and -0.002 % of the peak (``main``, no mismatch). ``main`` was not run over mismatch.
+   * - R30
+     - INL was 2.87 % at fast_hot because node 1 carries twice the step.
+     - serious
+     - Biquad 1's damping on node 1 (R25), recorded as an attempt.
+     - ``linearity`` at every corner.
+     - With the damping on node 1 the INL read 0.36, 0.36 and 0.57 %, but that biquad 1 was not kept (R25). As built the INL reads 1.44, 0.27 and 2.97 %, pending.
+   * - R31
+     - CI took 1924 s in a clean clone.
+     - moderate
+     - The AC trim search of R28 in place of two to four transients a run, ``main``'s lock at the same 4 ns step limit as the others (its 12 fC peak moved 0.08 %), and the single-pulse runs printed at 0.2 ns (INL 1.38 % at tt either way). A 16 us lock was tried and dropped, because the slower loop of R26 then left 1.7 to 3.3 mV of drift over the last 3 us.
+     - ``.ci/run`` in a fresh clone.
+     - See the README.
+   * - R32
+     - Biquad 1's Q rose where the trim leaves a low gm, and the locked corner spread 5.4 % over the corners while the master locked within 0.5 %.
+     - serious
+     - Each node's loss (the units' output conductance over omega C) and the units' lag move over process, so the slow_cold integrators sat about 2.5 degrees behind those of fast_hot at 40 MHz (scratch node admittances at each corner's code). Each integrator node's dummy gate load now hangs from the node through rppd (3.4, 3.5 and 3.0 kOhm on nodes 1, 3 and 4). The series RC's loss is largest where the dummy is the largest part of the node, at the low codes of slow corners. Nodes 1 and 3 were cut 4 and 6 % to restore Q, and the master's plate went back to the nodes' share (21.8 fF).
+     - ``locked`` at every corner, ``signoff run signoff/biquad1.toml`` and ``signoff run signoff/master_int.toml``.
+     - The corner reads 39.50, 40.05 and 39.50 MHz at tt, slow_cold and fast_hot, a spread of 1.4 %. biquad1_q reads 0.505, 0.497 and 0.510, met. Resistors in series with the bank bits made the spread worse (scratch deck). master_ugf reads 0.40, 3.06 and 4.18 %.
+   * - R33
+     - Two fast_hot samples locked at the well clamp (405 and 416 mV).
+     - moderate
+     - Re-centred by the master's plate of R32, which moves every code down by one, and by the AC search, which no longer leans to the higher code.
+     - ``locked`` prints ``well_fb_mv`` for every sample.
+     - The codes are 13, 3 and 28 without mismatch. Over the samples the forward bias reads 156 to 236 mV at tt and slow_cold and 237 to 343 mV at fast_hot, at least 57 mV from either end, with codes from 2 to 30.
 
 A short unit length helps R1 but hurts R6 and R9. The choice made for the unit is written in its netlist, and ``doc/failures.md`` records what was tried.

@@ -63,3 +63,5 @@ Each entry gives what failed, its cause and the fix. Every figure comes from the
 | tuning loop | With the loop locked and only the reference driving, the master's unity-gain frequency spread 3.0 % (sigma) over tt mismatch samples 1 to 10 of the tuning loop alone, and sample 2 never locked (scratch deck of the loop alone, mismatch in one block at a time). | The error OTA's 4/2 um pair and 2 um2 mirrors gave 2.9 mV of offset sigma, 2.4 % of the error, against the squarers' 2.5 mV for 1 % of amplitude. The squarers gave 0.6 and 0.7 % and the buffers' tails 0.3 % each. | The OTA's pair is 16/4 um and its mirrors have four times the area. The squarers run near weak inversion from their own large diode, which doubles their output for 1 % of amplitude, and the buffer tails are stacks of four 16/1 um devices. The same deck reads 0.67 % sigma and -1.20 % at worst. |
 | error_ota | With the larger squarer output the loop rang after enable, the forward bias swinging from 152 to 217 mV before it settled (`tuning_loop`, tt). | The loop gain had doubled with the same 1.5 pF loop capacitor. | 3.4 pF. `tuning_loop` acquires in 6.2, 9.1 and 7.3 us at tt, slow_cold and fast_hot. |
 | biquad1 | With its damping moved to node 1, biquad 1 met biquad1_q (0.515, 0.530 and 0.500) and the chain's INL fell to 0.36, 0.36 and 0.57 %, but the chain read 38.41, 40.99 and 36.14 MHz with 5.1, 6.7 and 6.8 % of group-delay deviation at tt, slow_cold and fast_hot (`locked`, `linearity`, `signoff run signoff/biquad1.toml`, extracted). | Node 1 then carries four unit outputs and the input stage, 511 fF of fixed capacitance, so biquad 1 sits near 50 MHz with Q 0.50 at the master's code, far from the Bessel 57.21 MHz. No refit of biquad 2 or of node 2 then gave both a flat delay and a centred corner at all three corners (scratch AC grids of the shaper at each corner's code and lock bias), and the corner spread over the corners grew from 5.4 to 12.6 %. | Not kept. Biquad 1's damping stays on node 2. |
+| lock transient | With the 3.4 pF loop capacitor, fast_hot samples 1 and 9 were refused after a 20 us lock, their well bias still moving by 2.02 and 2.46 mV over the last 3 us (`locked`, 10 samples). A 16 us lock, tried to shorten CI, was refused at slow_cold and fast_hot without mismatch. | The slower loop settles in about 20 us from the trim preset where the well must move 100 mV or more. | The command benches lock for 25 us, as `main` does. The same samples then drift by 0.04 and 0.17 mV. |
+| gm_unit | master_ratio_tt, met at 1.86 % over 30 samples, read 3.07 % after master_int was redrawn with its restored plate, and master_ratio_corners 4.15 % at slow_cold and 2.37 % at fast_hot (`signoff run` of `.ci/run`). | The re-extracted master lists its devices in another order, so each fixed seed draws another die. The cell's true ratio sigma is near 2.7 to 3 % (the unit's finger sweep, and 3.09 % for the master's unity-gain frequency alone over 10 seeds in a scratch deck), so the earlier figure was a favourable draw. | Not fixed. The row is pending. A master of two or four cells with a bank to match, or a larger C_unit, would lower it by the square root of the scale. |
