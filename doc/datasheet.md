@@ -35,7 +35,7 @@ Drive frefp and frefn with a 5 MHz sine of 150 mV peak differential, in antiphas
 
 ### Trim
 
-The trim is found once per die at 27 C with en low. The well then sits at the 0.2 V trim point, and the code on t4 to t0 selects the capacitance of every bank at once (the master's and the shaper's four nodes). A higher code adds capacitance and lowers the corner. The bank spans 2.5:1 and one code step is 1.9 to 4.8 % of the corner, depending on the code.
+The trim is found once per die at 27 C with en low. The well then sits at the 0.2 V trim point, and the code on t4 to t0 selects the capacitance of every bank at once (the master's and the shaper's four nodes). A higher code adds capacitance and lowers the corner. Over the 32 codes the master's unity-gain frequency at the trim point changes by 2.2:1 on the ff process to 2.6:1 on ss, and one code step moves it by 1.6 to 4.9 %, depending on the code and the process (the model's trim sweep at 27 C in `make model-runs`).
 
 To trim, proceed as follows:
 1. Hold the die at 27 C, with the supply, ibias and the reference applied.
@@ -43,22 +43,35 @@ To trim, proceed as follows:
 3. Step the code until two adjacent codes bracket 200 mV of forward bias, and keep the one whose forward bias lies nearer 200 mV. A higher code gives more forward bias.
 4. Leave that code on the pins for the life of the die.
 
-This picks the code whose master unity-gain frequency lies nearest 5 MHz at the 0.2 V trim point, because the loop sets the well so that the master runs at 5 MHz. The testbenches reach the same code another way. With en low they read the master's gain at 5 MHz at its internal input and output nodes, on which the IP has no pin, estimate its unity-gain frequency with the master's DC gain, and step the code in two to four short transients.
+This picks the code whose master unity-gain frequency lies nearest 5 MHz at the 0.2 V trim point, because the loop sets the well so that the master runs at 5 MHz. The testbenches reach the same code another way. With en low, they read from an AC run the frequency at which the master's gain between its internal input and output nodes (on which the IP has no pin) falls through 1, with the reference as the only AC source. The next code is predicted from the bank's slope until two adjacent codes bracket 5 MHz, and the nearer of the two is kept. Every other AC reading of the testbenches likewise keeps only the AC source of its own path, because an AC run answers every source of the deck at once.
 
 ### Enable and lock
 
-With en low the well follower holds vctrl at a preset that gives 0.2 V of forward bias. Raise en after the trim code is set, and the error OTA then integrates the difference of the squared master input and output amplitudes on vctrl until the master's unity gain sits at 5 MHz. A comparator in the well drive stops the forward bias near 0.4 V. The 1.5 pF loop capacitor and the well's decoupling are inside the IP, so no external component is needed on vctrl or vwell.
+With en low the well follower holds vctrl at a preset that gives 0.2 V of forward bias. Raise en after the trim code is set, and the error OTA then integrates the difference of the squared master input and output amplitudes on vctrl until the master's unity gain sits at 5 MHz. A comparator in the well drive stops the forward bias near 0.4 V. The 3.4 pF loop capacitor and the well's decoupling are inside the IP, so no external component is needed on vctrl or vwell.
 
 ## Pole set as built
 
 The shaper is a cascade of two Gm-C biquads. Their poles are not the fourth-order Bessel set. The first drawn biquad 1 carried about 535 fF of fixed capacitance on its node 2 (unit gates and drains, and 194 fF of wiring), while a Bessel node 2 may carry only about 325 fF, its capacitance at code 0. The poles were therefore refitted round that node, and the second biquad was fitted round the first for the 40 MHz corner and a flat group delay.
 
+Every node carries a dummy load of PMOS gates, so that it has the same non-MIM share of its capacitance as the master's node. On nodes 1, 3 and 4 the dummy hangs from its node through an rppd resistor (3.4, 3.5 and 3.0 kOhm at tt). The loss of that series RC is largest where the dummy is the largest part of the node, at the low codes of the slow corners, and its phase lead there offsets the units' larger phase lag, so each biquad's Q holds over process.
+
 | Section | Bessel f0 (MHz) | Bessel Q | As built f0 (MHz) | As built Q |
 |---|---|---|---|---|
-| biquad 1 | 57.21 | 0.522 | about 41 | about 0.54 |
-| biquad 2 | 64.13 | 0.806 | about 59 | about 1.15 |
+| biquad 1 | 57.21 | 0.522 | 43.28 | 0.538 |
+| biquad 2 | 64.13 | 0.806 | 62.31 | 1.057 |
 
-The as-built values are the design values of circuits/biquad1.sp and circuits/biquad2.sp at the master's code. This pole set meets the group-delay row, but the locked corner is more sensitive to biquad 1's f0 and Q than with Bessel poles.
+The as-built values are the model's at tt, from the node admittances at 10 MHz at the model's code 14 and lock (`make model-runs`, extracted chain). The Node capacitances and the biquads section gives them at every corner and at 40 MHz. This pole set meets the group-delay row, but the locked corner is more sensitive to biquad 1's f0 and Q than with Bessel poles. Moving biquad 1's damping from node 2 to node 1 was also simulated. It met biquad1_q and the linearity row, but node 1 then carried 511 fF of fixed capacitance and biquad 1 sat near 50 MHz with Q 0.50, and no refit of biquad 2 gave both a flat group delay and a centred corner at all three corners. That change was not kept (see the biquad1 entry of Design failures).
+
+The 12 fC pulse of `linearity` at tt is drawn below against the pulse of an ideal fourth-order Bessel shaper with the same -3 dB frequency (39.50 MHz, `locked` at tt), behind a CSA with a 50 ns decay and the same 2 ns charge, scaled to the same peak. `make plots` prints the two peak times and widths.
+
+| Figure | As built, extracted chain | Ideal Bessel |
+|---|---|---|
+| peak, time after the start of the charge (ns) | 18.1 | 16.9 |
+| width at half peak (ns) | 49.0 | 43.6 |
+
+The as-built pulse peaks 1.2 ns later. It falls faster than the ideal pulse just after the peak, lies above it from about 35 ns on and is 5.4 ns wider at half peak. The ideal chain takes the CSA's decay as 50 ns, so the tails compare the shapers only as far as the CSA meets that value.
+
+![pulse against an ideal Bessel shaper](plots/bessel_pulse_tt.png)
 
 ## Results
 
@@ -68,7 +81,7 @@ Every figure in this section comes from ngspice on the PDK's models, with master
 signoff sim signoff/linphaseshaper.toml main locked enc linearity --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/datasheet
 ```
 
-and each table names its bench. `make plots` draws the plots from those runs into doc/plots and prints the interpolated figures of the tuning range. Each bench trims at 27 C with en low, locks the loop at the corner temperature for 20 us (25 us in `main`), and then measures with vctrl forced to its locked value.
+and each table names its bench. The figures of this edition were read from the nominal runs of `signoff run signoff/linphaseshaper.toml` on these sources, which run the same benches at the same corners into build/signoff, and `make datasheet-runs` repeats them. `make plots` draws the plots from those runs into doc/plots and prints the interpolated figures of the tuning range. Each bench trims at 27 C with en low, locks the loop at the corner temperature for 25 us, and then measures with vctrl forced to its locked value. `main` reads its 12 fC pulse and its power inside that lock transient, with the loop running.
 
 | Corner | Process | vdda | Temperature | Passives |
 |---|---|---|---|---|
@@ -78,15 +91,17 @@ and each table names its bench. `make plots` draws the plots from those runs int
 
 ### Trim code and locked corner
 
-From `locked` at each corner, extracted chain.
+From `locked` at each corner, extracted chain. The master's unity-gain frequency is read at the forced lock from an AC run with the reference as the only source (master_unity_mhz). Tracking is the locked -3 dB frequency over eight times that frequency, less 1 (tracking_pct).
 
-| Corner | Trim code | Locked well forward bias (mV) | Locked -3 dB frequency (MHz) | Group-delay deviation to 40 MHz (%) | Group delay at DC (ns) |
-|---|---|---|---|---|---|
-| tt | 14 | 196.8 | 39.28 | 1.55 | 9.69 |
-| slow_cold | 4 | 229.4 | 40.80 | 3.69 | 9.68 |
-| fast_hot | 29 | 316.8 | 38.72 | 1.35 | 9.58 |
+| Corner | Trim code | Locked well forward bias (mV) | Master unity-gain frequency (MHz) | Locked -3 dB frequency (MHz) | Tracking (%) | Group-delay deviation to 40 MHz (%) | Group delay at DC (ns) |
+|---|---|---|---|---|---|---|---|
+| tt | 13 | 178.8 | 5.002 | 39.50 | -1.28 | 2.72 | 9.17 |
+| slow_cold | 3 | 201.8 | 4.975 | 40.05 | +0.64 | 2.83 | 9.11 |
+| fast_hot | 28 | 299.5 | 5.022 | 39.50 | -1.68 | 1.73 | 9.11 |
 
-The specification's window for the locked -3 dB frequency is 37.6 to 42.4 MHz, and its group-delay limit is 5 %.
+The specification's window for the locked -3 dB frequency is 37.6 to 42.4 MHz, and its group-delay limit is 5 %. The locked corner spreads over 39.50 to 40.05 MHz, 1.4 % of 40 MHz, across the three corners. The master lies within 0.5 % of 5 MHz at every corner, so the remaining error is the shaper's tracking of its master.
+
+With mismatch, the f3db_mismatch row runs `locked` on 10 samples at each corner (`signoff run signoff/linphaseshaper.toml`, extracted chain). Every one of the 30 samples locks inside the window, at 38.45 to 40.76 MHz at tt, 38.85 to 41.56 MHz at slow_cold and 38.03 to 40.94 MHz at fast_hot, with a tracking error of -4.2 to +4.3 %. The group-delay deviation of those samples exceeds 5 % in 14 of the 30, up to 22.8 % (tt), 15.4 % (slow_cold) and 14.9 % (fast_hot). The specification's group-delay row judges the corners without mismatch only.
 
 ![locked response](plots/locked_response.png)
 
@@ -96,11 +111,11 @@ The tuning range is taken from `main` at each corner, extracted chain. After the
 
 | Corner | Trim code | -3 dB frequency at 0 mV (MHz) | at 200 mV (MHz) | at 400 mV (MHz) | Range around 200 mV |
 |---|---|---|---|---|---|
-| tt | 14 | 35.48 | 39.36 | 44.06 | -9.8 to +11.9 % |
-| slow_cold | 4 | 35.04 | 40.02 | 46.03 | -12.4 to +15.0 % |
-| fast_hot | 29 | 33.97 | 36.79 | 40.27 | -7.7 to +9.5 % |
+| tt | 13 | 36.22 | 39.94 | 44.42 | -9.3 to +11.2 % |
+| slow_cold | 3 | 35.43 | 40.03 | 45.52 | -11.5 to +13.7 % |
+| fast_hot | 28 | 35.11 | 37.91 | 41.34 | -7.4 to +9.0 % |
 
-The 0 and 400 mV columns are the ends of the sweep (0.6 uV and 400 mV at tt), and the 200 mV column is interpolated. At fast_hot the whole range lies at or below 40.27 MHz, so that corner has the least margin. The locked points of `locked` are drawn as circles.
+The 0 and 400 mV columns are the ends of the sweep (0.6 uV and 400 mV at tt), and the 200 mV column is interpolated. fast_hot has the narrowest range and reaches 40 MHz only at about 327 mV, so that corner has the least margin. The locked points of `locked` are drawn as circles.
 
 ![tuning range](plots/tuning_range.png)
 
@@ -110,11 +125,11 @@ Before tuning is the -3 dB frequency at the trim code with the well at the 0.2 V
 
 | Corner | Trim code | Before tuning (MHz) | Error | After tuning (MHz) | Error |
 |---|---|---|---|---|---|
-| tt | 14 | 39.36 | -1.6 % | 39.28 | -1.8 % |
-| slow_cold | 4 | 40.02 | +0.1 % | 40.80 | +2.0 % |
-| fast_hot | 29 | 36.79 | -8.0 % | 38.72 | -3.2 % |
+| tt | 13 | 39.94 | -0.1 % | 39.50 | -1.2 % |
+| slow_cold | 3 | 40.03 | +0.1 % | 40.05 | +0.1 % |
+| fast_hot | 28 | 37.91 | -5.2 % | 39.50 | -1.2 % |
 
-At tt the trim and the lock both run at 27 C, so the loop moves the well by only 3 mV. The loop locks the master, not the shaper. At slow_cold the untuned shaper happens to lie on 40 MHz, and the lock moves it 2.0 % above, which is the shaper's tracking error against the master at that corner.
+The loop locks the master, not the shaper. At tt the trim and the lock both run at 27 C, but code 13 leaves the master 1.2 % above 5 MHz at the trim point (5.06 MHz in the trim search), so the loop lowers the well bias by 21 mV. Before tuning, that master error and the shaper's tracking error of -1.3 % happen to cancel, and after tuning only the tracking error is left. At slow_cold the untuned shaper happens to lie on 40 MHz, and the lock keeps it there.
 
 ### Lock
 
@@ -122,11 +137,11 @@ From `main` at each corner, extracted chain. lock_us is the last time after enab
 
 | Corner | lock_us | acquire_us | Final well bias from 400 mV and from 0 mV (mV) | Well ripple (mV peak to peak) |
 |---|---|---|---|---|
-| tt | 0 | 7.70 | 196.8, 197.5 | 0.50 |
-| slow_cold | 0 | 6.37 | 229.0, 230.1 | 0.66 |
-| fast_hot | 2.55 | 10.94 | 315.1, 318.4 | 0.93 |
+| tt | 0 | 7.51 | 178.8, 177.6 | 0.29 |
+| slow_cold | 0 | 8.05 | 201.5, 201.2 | 0.83 |
+| fast_hot | 0 | 7.46 | 299.9, 299.9 | 1.10 |
 
-The specification allows 20 us. lock_us is 0 at tt and slow_cold because the trim point already lies inside the band there.
+The specification allows 20 us. lock_us is 0 at every corner because the trim point already lies inside the band.
 
 ![lock and 12 fC pulse](plots/lock_and_pulse.png)
 
@@ -138,22 +153,22 @@ The power by block comes from `make power`, which runs
 POWER_BY_BLOCK=1 signoff sim signoff/linphaseshaper.toml locked --corner tt --samples 0 --out build/records/power
 ```
 
-on the extracted chain. With POWER_BY_BLOCK set, the `locked` bench simulates bench-only copies of the top and tuning levels in which a 0 V source sits in each block's vreg connection, in the vdda connections of the regulator and the bias block, and between the well follower's output and vwell. The product netlists are not changed, and the code, the well bias and the locked -3 dB frequency read the same as without the probes. The supply currents are averaged from 18 to 20 us of the 20 us lock, and `main` averages power_mw from 18 to 21 us of its own lock. A block on the rail is charged vdda times its rail current, since the regulator passes that current from vdda. The regulator's own figure is its vdda current less the current of the rail's blocks, and the reference is the 10 uA that the testbench sinks from vdda into ibias. The bench refuses a record whose blocks miss the supply current by more than 1 %. The slow_cold and fast_hot columns come from the same command with `--corner slow_cold` and `--corner fast_hot`.
+on the extracted chain. With POWER_BY_BLOCK set, the `locked` bench simulates bench-only copies of the top and tuning levels in which a 0 V source sits in each block's vreg connection, in the vdda connections of the regulator and the bias block, and between the well follower's output and vwell. The product netlists are not changed, and the code, the well bias and the locked -3 dB frequency read the same as without the probes. The supply currents are averaged from 23 to 25 us of the 25 us lock, and `main` averages power_mw from 18 to 21 us of its own lock. A block on the rail is charged vdda times its rail current, since the regulator passes that current from vdda. The regulator's own figure is its vdda current less the current of the rail's blocks, and the reference is the 10 uA that the testbench sinks from vdda into ibias. The bench refuses a record whose blocks miss the supply current by more than 1 %. The slow_cold and fast_hot columns come from the same command with `--corner slow_cold` and `--corner fast_hot`.
 
 | Block | tt (uW) | slow_cold (uW) | fast_hot (uW) |
 |---|---|---|---|
 | regulator, own current | 26.4 | 22.4 | 38.1 |
 | bias distribution | 50.1 | 45.3 | 54.9 |
 | reference current into ibias | 33.0 | 30.0 | 36.0 |
-| CSA | 262.9 | 134.6 | 441.3 |
-| dummy CSA | 262.9 | 134.6 | 441.3 |
-| shaper (gm_input, two biquads, CMFB) | 1866.4 | 1078.5 | 3388.7 |
-| tuning loop (master, trip-point replica, buffers, squarers, error OTA, well bias) | 565.1 | 400.3 | 859.3 |
-| sum of the blocks | 3066.8 | 1845.6 | 5259.7 |
-| `main` power_mw, same corner | 3063.4 | 1843.8 | 5253.1 |
-| well current (pA) | 46.9 | 13.3 | 23,150 |
+| CSA | 262.9 | 134.6 | 441.5 |
+| dummy CSA | 262.9 | 134.6 | 441.5 |
+| shaper (gm_input, two biquads, CMFB) | 1841.3 | 1051.6 | 3349.2 |
+| tuning loop (master, trip-point replica, buffers, squarers, error OTA, well bias) | 543.8 | 377.6 | 839.5 |
+| sum of the blocks | 3020.4 | 1796.0 | 5200.7 |
+| `main` power_mw, same corner | 3020.0 | 1795.1 | 5202.6 |
+| well current (pA) | 30.6 | 6.6 | 16,350 |
 
-The blocks add up to 0.11 % more than `main`'s power_mw at tt, 0.10 % more at slow_cold and 0.13 % more at fast_hot. The two benches differ in their lock transient's step limit (4 ns against 2 ns) and averaging window. The specification's power limit is 4 mW at tt and 3.3 V, regulator and well current included, and it applies at tt only. The well current is the current that the well follower sinks from vwell at the forced lock operating point. It is read at DC, because the well still drifts by a fraction of a millivolt at the end of the lock, and in the transient that drift carries more charge through the well's capacitance than the junctions do.
+The blocks add up to 0.01 % more than `main`'s power_mw at tt, 0.05 % more at slow_cold and 0.04 % less at fast_hot. The two benches use the same 4 ns step limit in the lock transient and differ in their averaging window. The specification's power limit is 4 mW at tt and 3.3 V, regulator and well current included, and it applies at tt only. The well current is the current that the well follower sinks from vwell at the forced lock operating point. It is read at DC, because the well still drifts by a fraction of a millivolt at the end of the lock, and in the transient that drift carries more charge through the well's capacitance than the junctions do.
 
 ### Noise
 
@@ -161,37 +176,38 @@ From `enc` at each corner, extracted chain. ENC is estimated from `.noise`, beca
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| ENC (e- rms) | 212.3 | 221.2 | 230.6 |
-| main CSA (e-) | 149.4 | 143.9 | 175.2 |
-| dummy CSA and its low-pass (e-) | 49.3 | 30.6 | 72.9 |
-| regulator and bias (e-) | 10.4 | 10.3 | 11.1 |
-| signal inverters of the shaper (e-) | 94.5 | 107.0 | 88.4 |
-| CMFF and gain-enhancement devices (e-) | 63.1 | 77.7 | 53.3 |
-| CMFB drives (e-) | 38.9 | 46.5 | 34.1 |
-| other shaper devices (e-) | 75.9 | 86.7 | 71.9 |
-| tuning loop (e-) | 4.0 | 4.1 | 4.4 |
+| ENC (e- rms) | 214.5 | 225.2 | 231.6 |
+| main CSA (e-) | 150.1 | 144.8 | 175.5 |
+| dummy CSA and its low-pass (e-) | 49.5 | 30.9 | 72.9 |
+| regulator and bias (e-) | 10.6 | 10.8 | 11.1 |
+| signal inverters of the shaper (e-) | 95.3 | 108.8 | 88.7 |
+| CMFF and gain-enhancement devices (e-) | 63.7 | 79.0 | 53.5 |
+| CMFB drives (e-) | 39.0 | 47.0 | 34.1 |
+| other shaper devices (e-) | 79.2 | 91.5 | 74.1 |
+| tuning loop (e-) | 3.9 | 4.2 | 4.3 |
 | testbench sources and resistors (e-) | 0.5 | 0.5 | 0.5 |
-| output noise (uV rms) | 572.7 | 613.5 | 614.3 |
-| peak per electron (uV) | 2.697 | 2.773 | 2.665 |
+| output noise (uV rms) | 577.3 | 620.0 | 618.7 |
+| peak per electron (uV) | 2.691 | 2.753 | 2.671 |
 
 The specification's limit is 250 e- rms with the 200 fF detector.
 
 ### Shaped pulse and linearity
 
-The peak at 1 to 12 fC comes from `linearity` at each corner, extracted chain, from separate pulses after the forced operating point. The 12 fC peak and peaking time of `main` come from a pulse at 21 us inside its lock transient, with the loop running.
+The peak at 1 to 12 fC comes from `linearity` at each corner, extracted chain, from separate pulses after the forced operating point. The 12 fC peak, peaking time and tail of `main` come from a pulse at 21 us inside its lock transient, with the loop running. The tail (tail_pct) is the pulse level 1 us after its peak, above the baseline before the pulse, over the peak, so a negative value is an undershoot.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| peak at 1 fC (mV) | 16.84 | 17.31 | 16.63 |
-| peak at 2 fC (mV) | 34.35 | 35.33 | 33.70 |
-| peak at 4 fC (mV) | 69.30 | 71.10 | 67.60 |
-| peak at 6 fC (mV) | 103.84 | 106.64 | 100.50 |
-| peak at 8 fC (mV) | 137.51 | 142.05 | 131.46 |
-| peak at 10 fC (mV) | 169.74 | 177.37 | 159.45 |
-| peak at 12 fC (mV) | 199.65 | 212.32 | 183.56 |
-| nonlinearity over 1 to 12 fC (% of full scale) | 1.38 | 0.20 | 2.87 |
-| 12 fC peak in `main` (mV) | 202.0 | 214.8 | 185.4 |
-| peaking time in `main` (ns) | 19.2 | 19.6 | 18.6 |
+| peak at 1 fC (mV) | 16.80 | 17.18 | 16.67 |
+| peak at 2 fC (mV) | 34.22 | 34.97 | 33.77 |
+| peak at 4 fC (mV) | 68.98 | 70.23 | 67.68 |
+| peak at 6 fC (mV) | 103.28 | 105.22 | 100.55 |
+| peak at 8 fC (mV) | 136.70 | 140.03 | 131.41 |
+| peak at 10 fC (mV) | 168.62 | 174.68 | 159.19 |
+| peak at 12 fC (mV) | 198.16 | 208.87 | 183.01 |
+| nonlinearity over 1 to 12 fC (% of full scale) | 1.44 | 0.27 | 2.97 |
+| 12 fC peak in `main` (mV) | 199.9 | 211.9 | 187.9 |
+| peaking time in `main` (ns) | 18.3 | 18.8 | 18.3 |
+| level 1 us after the peak in `main` (% of peak) | -0.038 | -0.050 | -0.002 |
 
 The nonlinearity is the largest residual of a least-squares line through the seven peaks, over the line's value at 12 fC. The specification allows 2 %, which fast_hot misses (see Rows not met). Its other limits are 150 to 260 mV for the 12 fC peak at tt and 10 to 25 ns of peaking time at every corner. The pulses at tt are written by `linearity` as pulse_1fc.txt to pulse_12fc.txt (outp less outn against time).
 
@@ -205,9 +221,11 @@ The model predicts the trim code, the well bias at lock, the locked corner and E
 signoff sim signoff/linphaseshaper.toml model --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/model
 ```
 
+The model figures of this edition were read from the `model` runs of `signoff run signoff/linphaseshaper.toml` on these sources, which run the same bench at the same corners.
+
 The model works in four steps.
 
-1. Trim. The master integrator, loaded by its buffer, squarer and filter as in the tuning loop, is driven at 5 MHz at every code, at 27 C with 0.2 V of forward bias. Its unity-gain frequency follows from the gain as f_u = f_ref |A| / sqrt(1 - (|A| / A0)^2) with A0 = 8, the same estimate that the testbenches use. The code is the one whose f_u lies nearest 5 MHz.
+1. Trim. The master integrator, loaded by its buffer, squarer and filter as in the tuning loop, is driven at 5 MHz at every code, at 27 C with 0.2 V of forward bias. Its unity-gain frequency follows from the gain as f_u = f_ref |A| / sqrt(1 - (|A| / A0)^2), where A0 is the master's gain at 100 kHz at the same code. The code is the one whose f_u lies nearest 5 MHz.
 2. Lock. The same gain is taken over 0 to 0.45 V of forward bias in 25 mV steps at the corner temperature. The loop settles where |A| equals 1 + e, where e is the amplitude error of the two buffer, squarer and filter paths, found from two transients of those paths alone with equal sines and with one sine 2 % larger. The forward bias is interpolated in log |A|.
 3. Shaper. Each biquad alone, at that bias and code, with the next stage as its load, gives its node admittance matrix Y from a test current into each node (Y is the inverse of the measured transimpedances). Node k has G_k + j w C_k on the diagonal, and the integrators' gm are the off-diagonal terms. Each biquad then has w0^2 = (G1 G2 + gf gb) / (C1 C2) and Q = w0 C1 C2 / (C1 G2 + C2 G1). The model's shaper is the product of the two biquads' transfers from their own inputs, and its -3 dB frequency and group delay are read as in `locked`.
 4. ENC. The CSA's transimpedance from the detector, times the shaper, gives the pulse of a 2 ns charge by inverse transform on a 0.5 MHz grid. The output noise is S_1 |H2|^2 + S_2, where S_1 is the noise at biquad 1's output with the CSA pair driving it and S_2 is biquad 2's own noise at the output, both from `.noise`. The rail is ideal in the model, so the regulator's share is missing.
@@ -218,49 +236,50 @@ From `make model-runs`, extracted chain.
 
 | Corner | Code, model / transistors | Forward bias at lock (mV), model / transistors | Locked -3 dB frequency (MHz), model / transistors | agree_pct |
 |---|---|---|---|---|
-| tt | 14 / 14 | 199.5 / 196.8 | 39.32 / 39.28 | 0.11 |
-| slow_cold | 4 / 4 | 241.5 / 229.4 | 41.12 / 40.80 | 0.78 |
-| fast_hot | 29 / 29 | 304.4 / 316.8 | 38.50 / 38.72 | 0.56 |
+| tt | 14 / 13 | 238.0 / 178.8 | 39.61 / 39.50 | 0.26 |
+| slow_cold | 4 / 3 | 288.6 / 201.8 | 40.39 / 40.05 | 0.85 |
+| fast_hot | 28 / 28 | 291.2 / 299.5 | 39.36 / 39.50 | 0.36 |
 
-The model's forward bias differs from the loop's by up to 12 mV at the extreme corners, about 0.8 % of gm. The squarer pair's error e reads below 1e-7 % without mismatch, so that difference lies in the parts that the model leaves out: the error OTA, the master's own input network and the regulated rail. With the master at twice its ratio (the planted fault `master_ratio`), the model picks code 31, puts the well on its 0 V clamp and predicts 23.42 MHz at tt and 32.70 MHz at fast_hot. The transistors read 23.45 and 32.71 MHz in the same `model` run on the patched copy.
+At tt and slow_cold the model trims one code higher than the transistors. At the transistors' code its estimate of the master's unity-gain frequency lies 1.4 % (tt) and 2.8 % (slow_cold) above the frequency that the chain's AC trim search reads, and 0.7 % above at fast_hot. The extra code adds capacitance, which the model's lock makes up with 59 and 87 mV more forward bias, so the locked corners still agree within 0.85 %. At fast_hot, on the same code, the forward bias differs by 8 mV. The squarer pair's error e reads below 1e-7 % without mismatch. On the design before the rppd-fed dummy loads, with the master at twice its ratio (the planted fault `master_ratio`), the model picked code 31, put the well on its 0 V clamp and predicted 23.42 MHz at tt and 32.70 MHz at fast_hot, where the transistors read 23.45 and 32.71 MHz in the same `model` run on the patched copy. That fault run has not been repeated on the present design.
 
 ### Node capacitances and the biquads
 
-From `make model-runs`, extracted chain, at each corner's code and locked well bias. The capacitance is per side and counts everything on the node. The non-MIM part is that less the node's MIM (bank, fixed plate and buffer replica), which a separate held copy of those MIM instances gives.
+From `make model-runs`, extracted chain, at each corner's model code and model lock. The capacitance is per side and counts everything on the node. The non-MIM part is that less the node's MIM (bank, fixed plate and buffer replica), which a separate held copy of those MIM instances gives.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| code | 14 | 4 | 29 |
-| node 1, all / non-MIM (fF) | 803.8 / 453.8 | 578.1 / 442.4 | 1078.3 / 459.4 |
-| node 2, all / non-MIM (fF) | 881.7 / 516.3 | 634.2 / 506.8 | 1185.7 / 522.2 |
-| node 3, all / non-MIM (fF) | 493.6 / 271.6 | 351.9 / 260.8 | 667.6 / 281.3 |
-| node 4, all / non-MIM (fF) | 621.4 / 342.4 | 445.1 / 331.0 | 839.1 / 352.9 |
-| unit gm at 0 / lock / 400 mV (uS) | 182.3 / 201.2 / 223.8 | 124.0 / 144.5 / 160.6 | 240.4 / 271.0 / 282.3 |
-| tuning slope at lock (% of gm per 100 mV) | 5.1 | 6.5 | 4.2 |
-| master DC gain | 5.42 | 4.46 | 6.61 |
-| biquad 1 f0 (MHz) and Q at 10 MHz | 41.64, 0.529 | 41.50, 0.532 | 42.26, 0.529 |
-| biquad 2 f0 (MHz) and Q at 10 MHz | 59.56, 1.034 | 59.89, 1.043 | 59.39, 1.019 |
-| biquad 2 Q at 40 MHz | 1.028 | 1.035 | 1.013 |
-| locked -3 dB frequency (MHz) | 39.32 | 41.12 | 38.50 |
-| group-delay deviation to 40 MHz (%) | 1.54 | 3.63 | 1.75 |
+| code | 14 | 4 | 28 |
+| node 1, all / non-MIM (fF) | 778.0 / 442.1 | 562.6 / 431.6 | 1021.3 / 447.7 |
+| node 2, all / non-MIM (fF) | 882.2 / 516.8 | 635.1 / 507.7 | 1163.8 / 522.8 |
+| node 3, all / non-MIM (fF) | 468.9 / 258.2 | 335.6 / 248.3 | 620.6 / 267.1 |
+| node 4, all / non-MIM (fF) | 622.4 / 343.4 | 446.4 / 332.3 | 823.7 / 353.4 |
+| unit gm at 0 / lock / 400 mV (uS) | 182.3 / 205.2 / 223.8 | 124.0 / 149.0 / 160.6 | 240.4 / 269.5 / 282.3 |
+| tuning slope at lock (% of gm per 100 mV) | 5.2 | 6.6 | 4.2 |
+| master DC gain | 5.45 | 4.52 | 6.59 |
+| biquad 1 f0 (MHz) and Q at 10 MHz | 43.28, 0.538 | 43.54, 0.540 | 43.64, 0.537 |
+| biquad 1 f0 (MHz) and Q at 40 MHz | 44.89, 0.545 | 45.69, 0.549 | 44.88, 0.542 |
+| biquad 2 f0 (MHz) and Q at 10 MHz | 62.31, 1.057 | 63.20, 1.065 | 61.85, 1.042 |
+| biquad 2 f0 (MHz) and Q at 40 MHz | 62.92, 1.033 | 64.03, 1.032 | 62.33, 1.024 |
+| locked -3 dB frequency (MHz) | 39.61 | 40.39 | 39.36 |
+| group-delay deviation to 40 MHz (%) | 2.72 | 2.87 | 2.26 |
 
-The unit's gm against well bias at each corner temperature is drawn below. The master's DC gain is 4.5 to 6.6, not the 8 of its design, so its damping is larger than planned. The trim estimate and the model share the factor of 8, which puts both estimates of f_u about 1 % low at the code.
+The unit's gm against well bias at each corner temperature is drawn below. The master's DC gain is 4.5 to 6.6, not the 8 of its design, so its damping is larger than planned. The model's trim takes that gain at each code, and the testbenches' trim search reads the unity-gain crossing itself, so neither depends on the design value. The rppd-fed dummies make each node's admittance depend on frequency, so biquad 1's f0 reads 3 to 5 % and its Q 1 to 2 % higher at 40 MHz than at 10 MHz.
 
 ![unit gm against well bias](plots/gm_well_bias.png)
 
 ### ENC from the model
 
-From `make model-runs`, extracted chain, against `enc` of the Noise section.
+From `make model-runs`, extracted chain, at the model's code and lock, against `enc` of the Noise section.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| ENC, model (e- rms) | 207.9 | 215.0 | 227.9 |
-| ENC, `enc` (e- rms) | 212.3 | 221.2 | 230.6 |
-| main CSA, model (e-) | 143.8 | 136.0 | 171.7 |
-| dummy CSA and low-pass, model (e-) | 49.2 | 30.6 | 73.4 |
-| shaper, model (e-) | 141.8 | 163.7 | 130.6 |
-| peak per electron, model (uV) | 2.704 | 2.795 | 2.658 |
-| peaking time, model (ns) | 19.5 | 20.0 | 18.5 |
+| ENC, model (e- rms) | 209.3 | 217.2 | 228.9 |
+| ENC, `enc` (e- rms) | 214.5 | 225.2 | 231.6 |
+| main CSA, model (e-) | 144.7 | 137.5 | 171.9 |
+| dummy CSA and low-pass, model (e-) | 49.4 | 31.0 | 73.3 |
+| shaper, model (e-) | 143.0 | 165.2 | 132.1 |
+| peak per electron, model (uV) | 2.687 | 2.755 | 2.667 |
+| peaking time, model (ns) | 18.5 | 19.5 | 18.0 |
 
 ### Tuning range and locked corner over temperature
 
@@ -268,20 +287,20 @@ From `make model-runs`, extracted chain, against `enc` of the Noise section.
 
 | Process (corner) | Temperature (C) | Forward bias at lock (mV) | -3 dB frequency at 0 / 200 / 400 mV (MHz) | Locked (MHz) | Error |
 |---|---|---|---|---|---|
-| tt | 10 | 199.8 | 35.43 / 39.45 / 44.33 | 39.44 | -1.4 % |
-| tt | 27 | 199.5 | 35.45 / 39.33 / 44.06 | 39.32 | -1.7 % |
-| tt | 50 | 201.5 | 35.46 / 39.16 / 43.68 | 39.18 | -2.0 % |
-| tt | 70 | 206.3 | 35.45 / 38.98 / 43.33 | 39.10 | -2.3 % |
-| ss (slow_cold) | 10 | 241.5 | 35.00 / 39.97 / 46.03 | 41.12 | +2.8 % |
-| ss (slow_cold) | 27 | 220.5 | 35.48 / 40.30 / 46.21 | 40.85 | +2.1 % |
-| ss (slow_cold) | 50 | 190.7 | 36.15 / 40.80 / 46.50 | 40.56 | +1.4 % |
-| ss (slow_cold) | 70 | 164.6 | 36.72 / 41.21 / 46.75 | 40.35 | +0.9 % |
-| ff (fast_hot) | 10 | 201.3 | 35.17 / 38.48 / 42.52 | 38.51 | -3.7 % |
-| ff (fast_hot) | 27 | 226.6 | 34.83 / 38.01 / 41.89 | 38.48 | -3.8 % |
-| ff (fast_hot) | 50 | 265.6 | 34.37 / 37.35 / 41.03 | 38.47 | -3.8 % |
-| ff (fast_hot) | 70 | 304.4 | 33.96 / 36.78 / 40.27 | 38.50 | -3.8 % |
+| tt | 10 | 237.1 | 35.18 / 38.95 / 43.49 | 39.72 | -0.7 % |
+| tt | 27 | 238.0 | 35.21 / 38.84 / 43.24 | 39.61 | -1.0 % |
+| tt | 50 | 241.6 | 35.22 / 38.68 / 42.89 | 39.48 | -1.3 % |
+| tt | 70 | 247.8 | 35.20 / 38.51 / 42.56 | 39.40 | -1.5 % |
+| ss (slow_cold) | 10 | 288.6 | 33.75 / 38.17 / 43.49 | 40.39 | +1.0 % |
+| ss (slow_cold) | 27 | 269.5 | 34.17 / 38.47 / 43.64 | 40.14 | +0.3 % |
+| ss (slow_cold) | 50 | 242.6 | 34.77 / 38.89 / 43.88 | 39.87 | -0.3 % |
+| ss (slow_cold) | 70 | 219.2 | 35.27 / 39.24 / 44.09 | 39.67 | -0.8 % |
+| ff (fast_hot) | 10 | 189.3 | 36.29 / 39.57 / 43.53 | 39.38 | -1.6 % |
+| ff (fast_hot) | 27 | 214.2 | 35.96 / 39.10 / 42.92 | 39.35 | -1.6 % |
+| ff (fast_hot) | 50 | 252.8 | 35.50 / 38.46 / 42.08 | 39.34 | -1.7 % |
+| ff (fast_hot) | 70 | 291.2 | 35.10 / 37.89 / 41.34 | 39.36 | -1.6 % |
 
-The locked corner stays within the specification's 6 % at every process and temperature of the record, and it misses the 3 % of the stretch row on the ff process. The loop holds each process within 1.9 % over 10 to 70 C, so the remaining error is the shaper's offset from the master at each process, about -2 % at tt, +2 % at ss and -4 % at ff. No lock reaches a clamp. At ff and 70 C the lock sits at 304 mV, and 0.4 V of forward bias reaches only 40.27 MHz.
+The model trims the three processes to codes 14, 4 and 28. The locked corner stays within the specification's 6 % at every process and temperature of the record, and also within the 3 % of the stretch row. The loop holds each process within 1.8 % over 10 to 70 C (0.8 % on tt, 1.8 % on ss and 0.1 % on ff). The remaining error is the shaper's offset from the master at each process, about -1 % on tt, 0 on ss and -1.6 % on ff. No lock reaches a clamp. At ff and 70 C the lock sits at 291 mV, and 0.4 V of forward bias reaches 41.34 MHz.
 
 ![model over temperature](plots/model_temperature.png)
 
@@ -291,12 +310,12 @@ The locked corner stays within the specification's 6 % at every process and temp
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| peak at 12 fC, large-signal model (mV) | 212.3 | 226.7 | 195.9 |
-| nonlinearity over the row's seven charges, model (%) | 0.29 | 0.56 | 1.52 |
-| nonlinearity over 1 to 12 fC in 0.5 fC steps, model (%) | 0.36 | 0.75 | 1.88 |
-| nonlinearity, `linearity` on the transistors (%) | 1.38 | 0.20 | 2.87 |
+| peak at 12 fC, large-signal model (mV) | 214.5 | 228.8 | 198.4 |
+| nonlinearity over the row's seven charges, model (%) | 0.31 | 0.50 | 1.59 |
+| nonlinearity over 1 to 12 fC in 0.5 fC steps, model (%) | 0.43 | 0.68 | 1.96 |
+| nonlinearity, `linearity` on the transistors (%) | 1.44 | 0.27 | 2.97 |
 
-This record fails to reproduce the transistors. The model agrees at 1 fC within 1.8 % but lies 6 to 7 % above the transistors' 12 fC peak at tt and fast_hot, and it misses the compression behind node 1 that sets the INL at fast_hot. The tables hold every output at the trip point, so the common mode of node 1, which falls with the step in the circuit, is not in the model, nor are the CSA's own nonlinearity, the CMFB drives and the voltage dependence of the gate capacitance on each node. Holding the unit's input common mode 40 mV low in a scratch run moved the model's INL at tt by less than 0.05 %. The model's curve therefore does not stand in for the `linearity` bench.
+This record fails to reproduce the transistors. The model lies 1.7 to 6.4 % above the transistors at 1 fC and 8 to 10 % above their 12 fC peak, and it misses the compression behind node 1 that sets the INL at fast_hot. It runs at the model's own code and lock, one code above the transistors' at tt and slow_cold. The tables hold every output at the trip point, so the common mode of node 1, which falls with the step in the circuit, is not in the model, nor are the CSA's own nonlinearity, the CMFB drives and the voltage dependence of the gate capacitance on each node. On the design before the rppd-fed dummy loads, holding the unit's input common mode 40 mV low in a scratch run moved the model's INL at tt by less than 0.05 %. The model's curve therefore does not stand in for the `linearity` bench.
 
 ![large-signal linearity](plots/model_linearity.png)
 
@@ -305,7 +324,7 @@ This record fails to reproduce the transistors. The model agrees at 1 fC within 
 | Block | Width (um) | Height (um) | Area (um2) |
 |---|---|---|---|
 | master_int | 130.60 | 87.49 | 11,426 |
-| biquad1 | 169.76 | 123.40 | 20,948 |
+| biquad1 | 169.66 | 125.65 | 21,317 |
 
 The areas are the bounding boxes of the GDS files that `make layout` writes into build/layout, read with the klayout module, which prints the box in um:
 
@@ -319,13 +338,14 @@ The CSAs, biquad 2, the regulator, the bias and the loop blocks other than the m
 
 ## Rows not met
 
-The rows of the transistor benches that are not met are listed here. signoff/pending holds every open item with its reason.
+The rows of the transistor benches that are not met are listed here. signoff/pending gives the reason for each of them.
 
 | Row | Figure | Limit | Reading | Run |
 |---|---|---|---|---|
-| linearity | linearity.inl_pct | at most 2 % | 2.87 % at fast_hot | `linearity` above, extracted chain |
-| f3db_mismatch | locked.f3db_mhz, 10 samples at each corner | 37.6 to 42.4 MHz | 5 of 30 samples outside: 36.28 at tt, 37.26, 42.62 and 42.82 at slow_cold, 36.25 at fast_hot | `signoff sim signoff/linphaseshaper.toml locked --corner CORNER --samples 10`, extracted chain |
-| master_ratio_corners | gm_unit.master_ratio, sigma over mean, 10 samples | at most 2 % | 2.87 % at slow_cold | `gm_unit` in `signoff run signoff/linphaseshaper.toml`, schematic |
-| biquad1_q | biquad1.q | 0.496 to 0.548 | 0.557 at tt, 0.570 at slow_cold | `signoff run signoff/biquad1.toml`, extracted |
+| linearity | linearity.inl_pct | at most 2 % | 2.97 % at fast_hot | `linearity` above, extracted chain |
+| master_ratio_tt | gm_unit.master_ratio, sigma over mean, 30 samples | at most 2 % | 3.07 % at tt | `gm_unit` in `signoff run signoff/linphaseshaper.toml`, master_int extracted |
+| master_ratio_corners | gm_unit.master_ratio, sigma over mean, 10 samples | at most 2 % | 4.15 % at slow_cold, 2.37 % at fast_hot | `gm_unit` in `signoff run signoff/linphaseshaper.toml`, master_int extracted |
 
-The stretch rows gate nothing. f3db_stretch (38.8 to 41.2 MHz) misses at fast_hot with 38.72 MHz, and enc_stretch (at most 180 e-) misses at every corner (see Noise above).
+The drawn blocks alone meet their rows on these sources (`signoff run signoff/master_int.toml` and `signoff run signoff/biquad1.toml`, extracted): master_ugf reads 0.40, 3.06 and 4.18 % (at most 6 %) and biquad1_q 0.505, 0.497 and 0.510 (0.496 to 0.548) at tt, slow_cold and fast_hot.
+
+The stretch rows gate nothing. f3db_stretch (38.8 to 41.2 MHz) is met at every corner, and enc_stretch (at most 180 e-) misses at every corner (see Noise above).
