@@ -3,8 +3,9 @@
 
 * finger sweep
 * Each signal device is the master's finger with ng=8, so the unit is eight master
-* cells and the master ratio is 8 by construction. The finger was chosen from a kit
-* sweep of one stack side (scratch deck, schematic, well at 0.2 V forward bias):
+* cells and, with the master four cells wide, the master ratio is 2 by construction.
+* The finger was chosen from a kit sweep of one stack side against a one-cell master
+* (scratch deck, schematic, well at 0.2 V forward bias):
 *
 *   finger N, P (W/L um)        gate   ff drift    ff range   ratio sigma
 *                               (fF)   27->70 C    at 70 C    tt, 30 samples
@@ -19,7 +20,8 @@
 * 70 C. A long PMOS finger gives the area with little drift. The last row is used.
 * It puts about half of biquad 1's output node in gate capacitance, gives 201 uS at
 * tt and 27 C, and spreads -29 % at ss and +32 % at ff at 27 C. Its NMOS sets most
-* of the ratio sigma, which stays near 2.7 % for the differential pair.
+* of the ratio sigma, which stayed near 2.7 % for the differential pair against one
+* master cell and is 1.4 % against four (gm_unit, tt, 30 samples).
 
 * signal inverter from inp to outn
 xna1 outn inp na1 vss sg13_lv_nmos w=1.52u l=0.18u ng=8 ; short NMOS keeps the drift flat

@@ -102,7 +102,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - serious
      - Every signal device of the unit is the master's device with eight times its fingers.
      - ``gm_unit`` with ``master_ratio``, then ``f3db_mismatch``.
-     - Built. ``master_ratio`` is 8.000 at tt, slow_cold and fast_hot at 0, 0.2 and 0.4 V of well bias. Its sigma over mean is 1.86 % over 30 samples at tt (``gm_unit`` in the sign-off run).
+     - Built. The master is now four of the unit's cells on four node banks, so ``master_ratio`` is 2.000 at tt, slow_cold and fast_hot at 0, 0.2 and 0.4 V of well bias. Its sigma over mean is 1.54 % over 30 samples at tt (``gm_unit``, master_int extracted, ``signoff sim`` with ``--samples 30``).
    * - R16
      - The first-cut shaper's output noise was 562 uV rms at tt, 65 % of it flicker noise.
      - serious
@@ -120,7 +120,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - serious
      - A stacked cell with the ratio by construction and as much area as the gate capacitance allows.
      - ``gm_unit`` with ``master_ratio``, then ``f3db_mismatch``.
-     - Built with a 0.36 um PMOS finger for area. The ratio sigma is 1.86 % at tt and 2.87 % at slow_cold (``gm_unit`` in the sign-off run), over the 2 % of the budget at slow_cold, since a longer NMOS drifts too far at fast_hot. Listed in ``signoff/pending``.
+     - Built with a 0.36 um PMOS finger for area. Against a one-cell master the ratio sigma read 3.07 % at tt over 30 samples and 4.15 % at slow_cold over 10 once the master was redrawn, since the master's own mismatch was sqrt(8) times the unit's. The master is now four cells wide on four banks of a C_unit node (36,555 um2), which halves its own mismatch. The ratio sigma reads 1.54 % at tt, 2.22 % at slow_cold and 1.33 % at fast_hot (``gm_unit``, master_int extracted, ``signoff sim`` with 30 and 10 samples). slow_cold is listed in ``signoff/pending``, since a longer NMOS drifts too far at fast_hot and eight master cells would double the master's area again.
    * - R19
      - The shaper's thermal noise alone is 364 uV at tt, with the CMFF, gain-enhancement and CMFB devices above the signal inverters.
      - serious
@@ -198,7 +198,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - moderate
      - The AC trim search of R28 in place of two to four transients a run, ``main``'s lock at the same 4 ns step limit as the others (its 12 fC peak moved 0.08 %), and the single-pulse runs printed at 0.2 ns (INL 1.38 % at tt either way). A 16 us lock was tried and dropped, because the slower loop of R26 then left 1.7 to 3.3 mV of drift over the last 3 us.
      - ``.ci/run`` in a fresh clone.
-     - See the README.
+     - Unmet, see the README for the time. The spec group is bound by total CPU (about 19,700 CPU-seconds, 10,400 of them in the 33 ``locked`` runs), not by one long run. A lock started at the locked vctrl and released at enable, with its start corrected by secant steps on the error OTA's current, was refused by its own settle test at every corner (scratch decks at tt, slow_cold and fast_hot). The reference's start-up through the 1 MOhm and 1 pF couplings knocked vctrl about 26 mV away by 2.2 us, it was still 2 to 4 mV off at 12 us, and the loop rings with a period near 14 us. The trim, the lock and the band runs were left as they are.
    * - R32
      - Biquad 1's Q rose where the trim leaves a low gm, and the locked corner spread 5.4 % over the corners while the master locked within 0.5 %.
      - serious

@@ -2,25 +2,25 @@
 
 # master cell sizes from circuits/master_int.sp
 set master_sizes {
-    fingers 1
+    fingers 4
     finger_nw 0.19
     finger_nl 0.18
     finger_pw 0.68
     finger_pl 0.36
-    load_nw 0.36
+    load_nw 1.44
     load_nl 5.5
-    load_pw 0.72
+    load_pw 2.88
     load_pl 5.5
-    cross_nw 0.36
+    cross_nw 1.44
     cross_nl 8
-    cross_pw 0.72
+    cross_pw 2.88
     cross_pl 8
 }
 
 # dummy gate loads on the outputs
-set dummy_pw 0.68
+set dummy_pw 2.72
 set dummy_pl 0.36
-set dummy_fingers 43
+set dummy_fingers 90
 
 # next-stage load resistor
 set load_w 1
@@ -84,7 +84,9 @@ tech unlock *
 # floorplan: bank at the bottom, rail-tied guard well, master cell, dummy gate loads, replica
 set w_core [lindex $size($core) 2]
 set w_unit [lindex $size($unit) 2]
-set w_bank [lindex $size($bank) 2]
+set bank_pitch [lindex $size($bank) 2]
+set bank_count 4
+set w_bank [expr {$bank_count * $bank_pitch}]
 proc at_x {cellname port x0} { global at; return [expr {$x0 + ([lindex $at($cellname,$port) 0] + [lindex $at($cellname,$port) 2]) / 2.0}] }
 proc at_y {cellname port y0} { global at; return [expr {$y0 + ([lindex $at($cellname,$port) 1] + [lindex $at($cellname,$port) 3]) / 2.0}] }
 set y_bank_port [at_y $bank p 0]
@@ -113,7 +115,9 @@ set y_dummy_p [expr {$y_dummy_tap + 0.9 + $d_bottom}]
 set y_dummy_p_vreg [expr {$y_dummy_p + $d_top + 0.5}]
 set y_dummy1 [expr {$y_dummy_p_vreg + 0.6}]
 set y_unit [expr {$y_dummy1 + 1.2 - [lindex $size($unit) 1]}]
-place $bank 0 0 xbank
+for {set k 0} {$k < $bank_count} {incr k} {
+    place $bank [expr {$k * $bank_pitch}] 0 xbank$k
+}
 place $core $x_core $y_core xcore
 place $unit $x_unit $y_unit xnext
 set x_res [expr {max($w_bank, $x_unit + $w_unit) + 3.5}]
@@ -148,13 +152,30 @@ foreach {line y} [list $x_outp $y_core_outp $x_outn $y_core_outn] {
 }
 
 # output lines down to the bank ports
+# outp runs along the banks below outn and drops on metal4 to each p port. The outn
+# drops take metal3 under the outp run, so the two never touch.
 set y_unit_inp [at_y $unit inp $y_unit]
 set y_unit_inn [at_y $unit inn $y_unit]
-foreach {line port turn top} [list $x_outp $px $y_outp_turn $y_unit_inp $x_outn $nx $y_outn_turn $y_unit_inn] {
+set px_last [expr {$px + ($bank_count - 1) * $bank_pitch}]
+set nx_last [expr {$nx + ($bank_count - 1) * $bank_pitch}]
+foreach {line end turn top} [list $x_outp $px_last $y_outp_turn $y_unit_inp $x_outn $nx_last $y_outn_turn $y_unit_inn] {
     rect metal4 [expr {$line - 0.2}] [expr {$turn - 0.2}] [expr {$line + 0.2}] [expr {$top + 0.2}]
-    rect metal4 [expr {$line - 0.2}] [expr {$turn - 0.2}] [expr {$port + 0.2}] [expr {$turn + 0.2}]
-    rect metal4 [expr {$port - 0.2}] [expr {$y_bank_port - 0.2}] [expr {$port + 0.2}] [expr {$turn + 0.2}]
-    via {metal3 metal4 via3} $port $y_bank_port
+    rect metal4 [expr {$line - 0.2}] [expr {$turn - 0.2}] [expr {$end + 0.2}] [expr {$turn + 0.2}]
+}
+for {set k 0} {$k < $bank_count} {incr k} {
+    set pk [expr {$px + $k * $bank_pitch}]
+    set nk [expr {$nx + $k * $bank_pitch}]
+    rect metal4 [expr {$pk - 0.2}] [expr {$y_bank_port - 0.2}] [expr {$pk + 0.2}] [expr {$y_outp_turn + 0.2}]
+    via {metal3 metal4 via3} $pk $y_bank_port
+    rect metal3 [expr {$nk - 0.2}] [expr {$y_bank_port - 0.2}] [expr {$nk + 0.2}] [expr {$y_outn_turn + 0.2}]
+    via {metal3 metal4 via3} $nk $y_outn_turn
+}
+
+# trim tracks and vss rail joined along the bank row
+foreach p {t4 t3 t2 t1 t0 vss} {
+    set box $at($bank,$p)
+    set layer [expr {$p eq "vss" ? "metal1" : "metal2"}]
+    rect $layer 0 [lindex $box 1] $w_bank [lindex $box 3]
 }
 
 # Drop the output lines onto the replica's input tracks, with a metal2 pad no taller than
@@ -235,7 +256,7 @@ foreach {y x0} [list $y_vreg_core $x_core $y_vreg_unit $x_unit] {
 }
 
 # vwell bus on the right of the replica
-set x_well [expr {$x_unit_end + 2.4}]
+set x_well [expr {max($x_unit_end, $x_dummy_end) + 2.4}]
 set y_well_core [at_y $core vwell $y_core]
 set y_well_unit [at_y $unit vwell $y_unit]
 rect metal1 [expr {$x_core_end - 0.5}] [expr {$y_well_core - 0.3}] [expr {$x_well + 0.3}] [expr {$y_well_core + 0.3}]

@@ -12,7 +12,7 @@ linphaseshaper is the analog front end of one pixel of a photon-counting CT dete
         every pull-up PMOS well on vwell, every node a cap_bank on t4..t0
 ```
 
-Every block is a transistor netlist. The master integrator and biquad 1 are drawn in Magic, and every whole-chain bench simulates both extracted (capacitance only). The unit is eight master cells, so their gm ratio is 8 at every corner.
+Every block is a transistor netlist. The master integrator and biquad 1 are drawn in Magic, and every whole-chain bench simulates both extracted (capacitance only). The unit is eight master cells and the master is four, on four times a shaper node's capacitance, so their gm ratio is 2 at every corner.
 
 ## Ports
 
@@ -88,7 +88,7 @@ Where to read each figure:
 - enc comes from `enc`. ENC shares at tt (e- rms): main CSA 150, dummy 49, rail 10.6, signal inverters 95, CMFF and gain-enhancement devices 64, CMFB 39, tuning loop 3.9.
 - linearity comes from `linearity`. The 12 fC peak is 198.2, 208.9 and 183.0 mV at tt, slow_cold and fast_hot.
 - regulator_pm, csa_pm, cmfb_pm, startup, tuning_acquire and the block figures come from the block decks. The master locks within +0.04 % (tt), -0.51 % (slow_cold) and +0.46 % (fast_hot) of the 5 MHz point of its own AC sweep (`tuning_loop`).
-- master_ratio comes from `gm_unit` with 30 samples at tt and 10 at the other corners. master_ratio is 8.000 at every corner without mismatch.
+- master_ratio comes from `gm_unit` with 30 samples at tt and 10 at the other corners. master_ratio is 2.000 at every corner without mismatch.
 - master_ugf and biquad1_q come from `signoff run signoff/master_int.toml` and `signoff run signoff/biquad1.toml`, extracted.
 - model_agreement comes from `model`. The model's corner is 39.61, 40.39 and 39.36 MHz against the transistors' 39.50, 40.05 and 39.50 MHz. Its own trim picks codes 14, 4 and 28 where the chain's AC search picks 13, 3 and 28, so its well bias differs, and that difference was not traced.
 - `make trim-compare` runs the AC and the transient trim searches on every corner and sample of f3db_mismatch. They chose the same code on 27 of 33 dice. The other six differ by one code at near-ties, where the transient search reads every code 0.3 to 1.6 % high because it assumes a master DC gain of 8 (the master has 4.4 to 6.6). This record was run on the sources before the loop and shaper changes of R26 and R32 (doc/design_review.rst).
@@ -102,7 +102,7 @@ The planted faults are patches in tests/faults that signoff applies to a copy of
 |---|---|---|---|
 | startup_held_pair | linphaseshaper | the first shaper node pair held at the rail during start-up only | startup |
 | gm_no_latch | linphaseshaper | the unit's gain-enhancement pair drawn at 0.36/0.72 um for 0.3/0.6 um, schematic and layout | gm_no_latch (gout -5.4 to -0.9 uS over 10 samples at each corner, in signoff's fault run) |
-| master_ratio | linphaseshaper | the master's signal devices drawn with two fingers, a quarter of the unit | f3db (23.45, 18.87 and 32.71 MHz at tt, slow_cold and fast_hot, in signoff's fault run) |
+| master_ratio | linphaseshaper | the master's signal devices drawn with eight fingers, the unit's gm on the master's four banks | f3db (23.45, 18.87 and 32.71 MHz at tt, slow_cold and fast_hot, in signoff's fault run) |
 | well_short | master_int | the vreg guard well drawn into the tuned n-well | lvs |
 
 The whole-chain benches integrate with the trapezoidal rule at steps of at most 4 ns. Every bench runs ngspice's KLU solver with `rshunt=1e12`, 1 pA/V from every node to ground. That settles the bottom plates of open bank bits at the 0 V that their switches' leakage gives, where KLU alone stopped on a pseudo-transient operating point. `enc` switches to the Sparse solver for its noise run, which KLU does not support.
@@ -124,7 +124,7 @@ Before the dummy resistors were drawn, the largest node wiring was 68 fF a side 
 
 ### Crossed corners
 
-The block benches were run once at the crossed corners by `make crossings` (`signoff/crossings.toml`, outside CI) on these sources. tuning_loop and startup ran with master_int and biquad1 extracted as in the main configuration, and the other four, which use neither block, ran before the two were added to that configuration. csa_loop, cmfb_loop and gm_unit feed their rail at `vref`, so the supply of a crossed corner does not reach them and their figures equal those of the corner with the same process, temperature and passives.
+The block benches were run once at the crossed corners by `make crossings` (`signoff/crossings.toml`, outside CI) on these sources. gm_unit, tuning_loop and startup ran with the four-cell master_int and biquad1 extracted as in the main configuration (`signoff sim signoff/crossings.toml gm_unit tuning_loop startup` at the four crossed corners). The other three, which use neither block, ran before the two were added to that configuration. csa_loop, cmfb_loop and gm_unit feed their rail at `vref`, so the supply of a crossed corner does not reach them and their figures equal those of the corner with the same process, temperature and passives.
 
 | Bench, figure | slow_cold_3v6 (ss, 3.6 V, 10 C) | fast_hot_3v0 (ff, 3.0 V, 70 C) | ss, bcs passives, 27 C | ff, wcs passives, 27 C |
 |---|---|---|---|---|
@@ -133,8 +133,8 @@ The block benches were run once at the crossed corners by `make crossings` (`sig
 | csa_loop, tau_change_pct | -0.23 | 0.65 | -0.52 | 1.42 |
 | cmfb_loop, pm_deg | 83.1 | 73.2 | 77.9 | 78.8 |
 | gm_unit, gout_us | 2.69 | 6.44 | 2.72 | 6.34 |
-| tuning_loop, acquire_us (code) | 8.63 (3) | 7.27 (28) | 7.95 (3) | 9.44 (23) |
-| startup, settle_us | 2.87 | 1.54 | 1.78 | 2.17 |
+| tuning_loop, acquire_us (code) | 9.05 (3) | 7.87 (28) | 7.29 (4) | 9.55 (23) |
+| startup, settle_us | 2.87 | 1.55 | 1.79 | 2.17 |
 
 No block stopped working or missed a row at these corners.
 

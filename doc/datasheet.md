@@ -31,7 +31,7 @@ The testbenches feed vdda through 0.5 Ohm, vref through 1 kOhm and every logic p
 
 ### Tuning reference
 
-Drive frefp and frefn with a 5 MHz sine of 150 mV peak differential, in antiphase. Each input is coupled through 1 pF of MIM onto a 1 MOhm bias inside the IP, so the DC level can lie anywhere from 0.4 to 0.85 V. The testbenches use 0.625 V through 1 kOhm per side, and `make records` repeats the locked run at 0.45 and 0.8 V. The reference must run whenever en is high, because the loop locks the master integrator's unity-gain frequency to it. The master's transconductor is one eighth of the shaper's unit on the same node capacitance, so a master locked at 5 MHz puts the unit at 40 MHz.
+Drive frefp and frefn with a 5 MHz sine of 150 mV peak differential, in antiphase. Each input is coupled through 1 pF of MIM onto a 1 MOhm bias inside the IP, so the DC level can lie anywhere from 0.4 to 0.85 V. The testbenches use 0.625 V through 1 kOhm per side, and `make records` repeats the locked run at 0.45 and 0.8 V. The reference must run whenever en is high, because the loop locks the master integrator's unity-gain frequency to it. The master's transconductor is half of the shaper's unit on four times its node capacitance, so a master locked at 5 MHz puts the unit at 40 MHz.
 
 ### Trim
 
@@ -162,11 +162,11 @@ on the extracted chain. With POWER_BY_BLOCK set, the `locked` bench simulates be
 | reference current into ibias | 33.0 | 30.0 | 36.0 |
 | CSA | 262.9 | 134.6 | 441.5 |
 | dummy CSA | 262.9 | 134.6 | 441.5 |
-| shaper (gm_input, two biquads, CMFB) | 1841.3 | 1051.6 | 3349.2 |
-| tuning loop (master, trip-point replica, buffers, squarers, error OTA, well bias) | 543.8 | 377.6 | 839.5 |
-| sum of the blocks | 3020.4 | 1796.0 | 5200.7 |
+| shaper (gm_input, two biquads, CMFB) | 1839.6 | 1054.3 | 3326.6 |
+| tuning loop (master, trip-point replica, buffers, squarers, error OTA, well bias) | 617.1 | 428.9 | 952.5 |
+| sum of the blocks | 3092.0 | 1850.0 | 5290.9 |
 | `main` power_mw, same corner | 3020.0 | 1795.1 | 5202.6 |
-| well current (pA) | 30.6 | 6.6 | 16,350 |
+| well current (pA) | 65.2 | 15.8 | 29,196 |
 
 The blocks add up to 0.01 % more than `main`'s power_mw at tt, 0.05 % more at slow_cold and 0.04 % less at fast_hot. The two benches use the same 4 ns step limit in the lock transient and differ in their averaging window. The specification's power limit is 4 mW at tt and 3.3 V, regulator and well current included, and it applies at tt only. The well current is the current that the well follower sinks from vwell at the forced lock operating point. It is read at DC, because the well still drifts by a fraction of a millivolt at the end of the lock, and in the transient that drift carries more charge through the well's capacitance than the junctions do.
 
@@ -323,7 +323,7 @@ This record fails to reproduce the transistors. The model lies 1.7 to 6.4 % abov
 
 | Block | Width (um) | Height (um) | Area (um2) |
 |---|---|---|---|
-| master_int | 130.60 | 87.49 | 11,426 |
+| master_int | 385.56 | 94.81 | 36,555 |
 | biquad1 | 169.66 | 125.65 | 21,317 |
 
 The areas are the bounding boxes of the GDS files that `make layout` writes into build/layout, read with the klayout module, which prints the box in um:
@@ -343,9 +343,8 @@ The rows of the transistor benches that are not met are listed here. signoff/pen
 | Row | Figure | Limit | Reading | Run |
 |---|---|---|---|---|
 | linearity | linearity.inl_pct | at most 2 % | 2.97 % at fast_hot | `linearity` above, extracted chain |
-| master_ratio_tt | gm_unit.master_ratio, sigma over mean, 30 samples | at most 2 % | 3.07 % at tt | `gm_unit` in `signoff run signoff/linphaseshaper.toml`, master_int extracted |
-| master_ratio_corners | gm_unit.master_ratio, sigma over mean, 10 samples | at most 2 % | 4.15 % at slow_cold, 2.37 % at fast_hot | `gm_unit` in `signoff run signoff/linphaseshaper.toml`, master_int extracted |
+| master_ratio_corners | gm_unit.master_ratio, sigma over mean, 10 samples | at most 2 % | 2.22 % at slow_cold (1.33 % at fast_hot, met) | `gm_unit` in `signoff run signoff/linphaseshaper.toml`, master_int extracted |
 
-The drawn blocks alone meet their rows on these sources (`signoff run signoff/master_int.toml` and `signoff run signoff/biquad1.toml`, extracted): master_ugf reads 0.40, 3.06 and 4.18 % (at most 6 %) and biquad1_q 0.505, 0.497 and 0.510 (0.496 to 0.548) at tt, slow_cold and fast_hot.
+The drawn blocks alone meet their rows on these sources (`signoff run signoff/master_int.toml` and `signoff run signoff/biquad1.toml`, extracted): master_ugf reads 1.20, 1.61 and 3.50 % (at most 6 %) and biquad1_q 0.505, 0.497 and 0.510 (0.496 to 0.548) at tt, slow_cold and fast_hot.
 
 The stretch rows gate nothing. f3db_stretch (38.8 to 41.2 MHz) is met at every corner, and enc_stretch (at most 180 e-) misses at every corner (see Noise above).
