@@ -168,13 +168,13 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - serious
      - Mismatch in one block at a time in a deck of the loop alone. The error OTA gave most of it (2.4 % sigma). Its pair is now 16/4 um and its mirrors have four times the area, the squarers run near weak inversion from a large diode of their own, which doubles their output for 1 % of amplitude, and the buffer tails are stacks of four 16/1 um devices. The buffer gain was already set mostly by its resistors (9.4 % more tail current moved it by 0.52 %), so its resistors were kept.
      - Scratch deck of the tuning loop alone over tt seeds 1 to 10. ``locked`` prints ``master_unity_mhz`` at every corner and sample.
-     - Loop alone, sigma over 10 seeds: 3.03 % before (sample 2 never locked) and 0.67 % after, worst -1.20 %. By block after: squarers 0.33 and 0.47 %, OTA 0.18 %, buffers 0.10 and 0.08 %, master 0.04 %. In the chain, ``master_unity_mhz`` reads -1.4 to +1.4 % of 5 MHz at tt, -1.8 to +0.7 % at slow_cold and -1.5 to +2.2 % at fast_hot over the 30 samples.
+     - Loop alone, sigma over 10 seeds: 3.03 % before (sample 2 never locked) and 0.67 % after, worst -1.20 %. By block after: squarers 0.33 and 0.47 %, OTA 0.18 %, buffers 0.10 and 0.08 %, master 0.04 %. In the chain, ``master_unity_mhz`` reads -1.4 to +1.4 % of 5 MHz at tt, -1.8 to +0.7 % at slow_cold and -1.5 to +2.2 % at fast_hot over the 30 samples (``.ci/run`` on 031e185), and -0.3 to +1.5, -0.7 to +1.0 and -0.3 to +2.3 % with the four-cell master (``.ci/run`` on 2c3bf3c).
    * - R27
      - The budget had no term for the shaper's own spread, and sample 6 sat 6.4 % below eight times its master's unity-gain frequency at every corner.
      - serious
      - Sample 6 was split in a scratch copy of the whole chain with the kit's draws kept per device and switched per part: the master's own cell gave -3.73 %, the shaper -2.65 % and the loop -1.3 %. Over seeds 1 to 10 at tt the shaper alone spreads 1.88 % (largest parts biquad 1's xint2, its CMFB and feedback unit, about 1 % each) and the master's unity-gain frequency alone 3.09 %. Longer CMFF and cross-pair devices did not lower the shaper's sigma (2.11 % at L = 2.4 um). A larger C_unit was not tried.
      - ``locked`` prints ``tracking_pct`` at every corner and sample. Scratch mismatch runs of the shaper alone at a fixed well.
-     - ``tracking_pct`` over the 30 samples reads -4.2 to +1.4 % at tt, -3.0 to +4.3 % at slow_cold and -4.0 to +0.2 % at fast_hot, a sigma of 1.9, 2.4 and 1.6 %. f3db_mismatch is met: 38.45 to 40.76 MHz at tt, 38.85 to 41.56 at slow_cold and 38.03 to 40.94 at fast_hot (the signoff run of .ci/run).
+     - ``tracking_pct`` over the 30 samples reads -4.2 to +1.4 % at tt, -3.0 to +4.3 % at slow_cold and -4.0 to +0.2 % at fast_hot, a sigma of 1.9, 2.4 and 1.6 %. f3db_mismatch is met: 38.45 to 40.76 MHz at tt, 38.85 to 41.56 at slow_cold and 38.03 to 40.94 at fast_hot (the signoff run of .ci/run on 031e185). With the four-cell master of R18 the samples are other dice, since the extracted netlist changed: tracking reads -5.5 to +1.6, -4.2 to +5.2 and -5.2 to -0.4 % (sigma 2.2, 2.8 and 1.6 %), and f3db_mismatch is met at 37.74 to 40.55, 38.12 to 41.78 and 37.93 to 40.28 MHz (``.ci/run`` on 2c3bf3c). Sample 4 is lowest at every corner. The master's own term fell, so the shaper's spread now sets most of the tracking error, and a larger C_unit is the remaining lever.
    * - R28
      - With the detector at ``ac 1`` beside the reference's ``ac 0.5``, an AC reading of the master read 145 MHz of unity-gain frequency. The recorded AC anomaly was most likely this.
      - moderate
@@ -192,7 +192,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - serious
      - Biquad 1's damping on node 1 (R25), recorded as an attempt.
      - ``linearity`` at every corner.
-     - With the damping on node 1 the INL read 0.36, 0.36 and 0.57 %, but that biquad 1 was not kept (R25). As built the INL reads 1.44, 0.27 and 2.97 %, pending.
+     - With the damping on node 1 the INL read 0.36, 0.36 and 0.57 %, but that biquad 1 was not kept (R25). As built the INL reads 1.42, 0.25 and 2.98 %, pending (`.ci/run` on 2c3bf3c).
    * - R31
      - CI took 1924 s in a clean clone.
      - moderate
@@ -204,12 +204,12 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - serious
      - Each node's loss (the units' output conductance over omega C) and the units' lag move over process, so the slow_cold integrators sat about 2.5 degrees behind those of fast_hot at 40 MHz (scratch node admittances at each corner's code). Each integrator node's dummy gate load now hangs from the node through rppd (3.4, 3.5 and 3.0 kOhm on nodes 1, 3 and 4). The series RC's loss is largest where the dummy is the largest part of the node, at the low codes of slow corners. Nodes 1 and 3 were cut 4 and 6 % to restore Q, and the master's plate went back to the nodes' share (21.8 fF).
      - ``locked`` at every corner, ``signoff run signoff/biquad1.toml`` and ``signoff run signoff/master_int.toml``.
-     - The corner reads 39.50, 40.05 and 39.50 MHz at tt, slow_cold and fast_hot, a spread of 1.4 %. biquad1_q reads 0.505, 0.497 and 0.510, met. Resistors in series with the bank bits made the spread worse (scratch deck). master_ugf reads 0.40, 3.06 and 4.18 %.
+     - The corner reads 39.50, 40.05 and 39.50 MHz at tt, slow_cold and fast_hot, a spread of 1.4 %. biquad1_q reads 0.505, 0.497 and 0.510, met. Resistors in series with the bank bits made the spread worse (scratch deck). master_ugf reads 0.40, 3.06 and 4.18 %. With the four-cell master of R18 the corner reads 39.48, 40.12 and 39.33 MHz, a spread of 2.0 %, and master_ugf 1.20, 1.61 and 3.50 % (``.ci/run`` on 2c3bf3c).
    * - R33
      - Two fast_hot samples locked at the well clamp (405 and 416 mV).
      - moderate
      - Re-centred by the master's plate of R32, which moves every code down by one, and by the AC search, which no longer leans to the higher code.
      - ``locked`` prints ``well_fb_mv`` for every sample.
-     - The codes are 13, 3 and 28 without mismatch. Over the samples the forward bias reads 156 to 236 mV at tt and slow_cold and 237 to 343 mV at fast_hot, at least 57 mV from either end, with codes from 2 to 30.
+     - The codes are 13, 3 and 28 without mismatch. Over the samples the forward bias reads 156 to 236 mV at tt and slow_cold and 237 to 343 mV at fast_hot, at least 57 mV from either end, with codes from 2 to 30. With the four-cell master the samples lock at 179 to 348 mV, at least 52 mV from either end, with codes from 2 to 30 (``.ci/run`` on 2c3bf3c).
 
 A short unit length helps R1 but hurts R6 and R9. The choice made for the unit is written in its netlist, and ``doc/failures.md`` records what was tried.

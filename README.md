@@ -56,53 +56,53 @@ Unless a line says otherwise, each figure comes from the `signoff run signoff/li
 
 | Row | Figure | Limit | tt | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|---|
-| f3db | locked.f3db_mhz | 37.6 to 42.4 MHz | 39.50 | 40.05 | 39.50 | met |
-| f3db_mismatch | locked.f3db_mhz, 10 samples | 37.6 to 42.4 MHz | 38.45 to 40.76 | 38.85 to 41.56 | 38.03 to 40.94 | met |
-| group_delay | locked.gd_dev_pct | at most 5 % | 2.72 | 2.83 | 1.73 | met |
+| f3db | locked.f3db_mhz | 37.6 to 42.4 MHz | 39.48 | 40.12 | 39.33 | met |
+| f3db_mismatch | locked.f3db_mhz, 10 samples | 37.6 to 42.4 MHz | 37.74 to 40.55 | 38.12 to 41.78 | 37.93 to 40.28 | met |
+| group_delay | locked.gd_dev_pct | at most 5 % | 2.72 | 2.82 | 1.74 | met |
 | lock | main.lock_us | at most 20 us | 0.00 | 0.00 | 0.00 | met |
-| acquire (project) | main.acquire_us | at most 20 us | 7.51 | 8.05 | 7.46 | met |
-| power | main.power_mw | at most 4 mW, tt | 3.02 | | | met |
-| pulse_typical | main.peak_mv | 150 to 260 mV, tt | 199.9 | | | met |
-| pulse_corners | main.peaking_ns | 10 to 25 ns | 18.3 | 18.8 | 18.3 | met |
-| enc | enc.enc_e | at most 250 e- | 215 | 225 | 232 | met |
-| linearity | linearity.inl_pct | at most 2 % | 1.44 | 0.27 | 2.97 | pending |
+| acquire (project) | main.acquire_us | at most 20 us | 7.89 | 8.28 | 8.11 | met |
+| power | main.power_mw | at most 4 mW, tt | 3.09 | | | met |
+| pulse_typical | main.peak_mv | 150 to 260 mV, tt | 200.1 | | | met |
+| pulse_corners | main.peaking_ns | 10 to 25 ns | 18.4 | 18.8 | 18.4 | met |
+| enc | enc.enc_e | at most 250 e- | 216 | 227 | 233 | met |
+| linearity | linearity.inl_pct | at most 2 % | 1.42 | 0.25 | 2.98 | pending |
 | regulator_pm | regulator.pm_deg | at least 45 deg | 89.5 | 89.5 | 90.0 | met |
 | csa_pm | csa_loop.pm_deg | at least 45 deg | 91.8 | 90.0 | 94.6 | met |
 | cmfb_pm | cmfb_loop.pm_deg | at least 45 deg | 77.6 | 83.1 | 73.2 | met |
-| startup | startup.settle_us | at most 20 us | 1.87 | 3.16 | 1.65 | met |
-| tuning_acquire (project) | tuning_loop.acquire_us | at most 20 us | 6.34 | 8.63 | 7.27 | met |
-| master_ratio (project) | gm_unit.master_ratio, sigma over mean | at most 2 % | 3.07 (30 samples) | 4.15 (10) | 2.37 (10) | pending |
-| master_ugf (master_int) | master.ugf_err_pct | at most 6 % | 0.40 | 3.06 | 4.18 | met |
+| startup | startup.settle_us | at most 20 us | 1.88 | 3.16 | 1.66 | met |
+| tuning_acquire (project) | tuning_loop.acquire_us | at most 20 us | 6.70 | 9.05 | 7.87 | met |
+| master_ratio (project) | gm_unit.master_ratio, sigma over mean | at most 2 % | 1.54 (30 samples) | 2.22 (10) | 1.33 (10) | met at tt and fast_hot, slow_cold pending |
+| master_ugf (master_int) | master.ugf_err_pct | at most 6 % | 1.20 | 1.61 | 3.50 | met |
 | biquad1_q (biquad1) | biquad1.q | 0.496 to 0.548 | 0.505 | 0.497 | 0.510 | met |
-| model_agreement | model.agree_pct | at most 3 % | 0.26 | 0.85 | 0.36 | met |
+| model_agreement | model.agree_pct | at most 3 % | 0.26 | 0.77 | 0.25 | met |
 
 The stretch rows, which gate nothing: f3db_stretch is met at every corner, and enc_stretch (180 e-) is missed at every corner.
 
-The locked corner spreads 1.4 % over the three corners, with codes 13, 3 and 28 and 179, 202 and 299 mV of forward bias at tt, slow_cold and fast_hot. Each integrator node's dummy gate load hangs from its node through rppd (3.4, 3.5 and 3.0 kOhm on nodes 1, 3 and 4). The units' lag and the nodes' loss move over process, so the slow_cold integrators sat about 2.5 degrees behind those of fast_hot at 40 MHz, and the series RC's loss, which is largest where the dummy is the largest part of the node, offsets that. The master's fixed plate holds the shaper nodes' share, so the node ratios are the same at every code.
+The locked corner spreads 2.0 % over the three corners, with codes 13, 3 and 28 and 178, 205 and 290 mV of forward bias at tt, slow_cold and fast_hot. Each integrator node's dummy gate load hangs from its node through rppd (3.4, 3.5 and 3.0 kOhm on nodes 1, 3 and 4). The units' lag and the nodes' loss move over process, so the slow_cold integrators sat about 2.5 degrees behind those of fast_hot at 40 MHz, and the series RC's loss, which is largest where the dummy is the largest part of the node, offsets that. The master's fixed plate holds the shaper nodes' share, so the node ratios are the same at every code.
 
 The shaper's poles are not the fourth-order Bessel set. Biquad 1's node 2 carries about 535 fF of unit gates, drains and drawn tracks, where a Bessel node 2 may carry about 325 fF, so the poles were fitted round it: the `model` bench puts biquad 1 at 43.3 MHz with Q 0.538 and biquad 2 at 62.3 MHz with Q 1.06 at tt. The second biquad sets the 40 MHz corner and a flat group delay. A biquad 1 with its damping on node 1 met biquad1_q and the INL row, but it sat near 50 MHz with Q 0.50 and no biquad 2 gave both a flat delay and a centred corner at all three corners, so it was not kept (doc/failures.md). Against an ideal Bessel shaper of the same corner with a 50 ns CSA decay, the 12 fC pulse peaks 18.1 ns after the charge against the ideal's 16.9 ns, and it is 49.0 ns wide at half its peak against 43.6 ns (`make plots`, from the `linearity` run at tt).
 
 Where to read each figure:
-- f3db, group_delay, the codes and the forward bias come from `locked`, which also prints `master_unity_mhz`, the master's unity-gain frequency at the forced lock with the reference as the only AC source, and `tracking_pct`, the corner over eight times that frequency, less 1. Over the 30 mismatch samples of f3db_mismatch, the master reads -1.4 to +1.4 % (tt), -1.8 to +0.7 % (slow_cold), -1.5 to +2.2 % (fast_hot) of 5 MHz and the tracking -4.2 to +1.4 % at tt, -3.0 to +4.3 % at slow_cold, -4.0 to +0.2 % at fast_hot. The forward bias stays within 156 to 343 mV, clear of both ends of the well range. The group-delay deviation reaches 22.8, 15.4 and 14.9 % at tt, slow_cold and fast_hot over the samples, from the sweep's lowest points: in tt sample 3 the delay is 7.70 ns at 100 kHz and 9.45 ns at 300 kHz, 1.1 mrad of phase at 100 kHz. The group_delay row holds the nominal circuit only.
-- lock, acquire, power, pulse_typical and pulse_corners come from `main`. The 12 fC peak is 199.9, 211.9 and 187.9 mV at tt, slow_cold and fast_hot, the power is 1.80 and 5.20 mW at slow_cold and fast_hot (the row holds at tt only), and the pulse's level 1 us after its peak is -0.038, -0.050 and -0.002 % of the peak.
-- enc comes from `enc`. ENC shares at tt (e- rms): main CSA 150, dummy 49, rail 10.6, signal inverters 95, CMFF and gain-enhancement devices 64, CMFB 39, tuning loop 3.9.
-- linearity comes from `linearity`. The 12 fC peak is 198.2, 208.9 and 183.0 mV at tt, slow_cold and fast_hot.
-- regulator_pm, csa_pm, cmfb_pm, startup, tuning_acquire and the block figures come from the block decks. The master locks within +0.04 % (tt), -0.51 % (slow_cold) and +0.46 % (fast_hot) of the 5 MHz point of its own AC sweep (`tuning_loop`).
+- f3db, group_delay, the codes and the forward bias come from `locked`, which also prints `master_unity_mhz`, the master's unity-gain frequency at the forced lock with the reference as the only AC source, and `tracking_pct`, the corner over eight times that frequency, less 1. Over the 30 mismatch samples of f3db_mismatch, the master reads -0.3 to +1.5 % (tt), -0.7 to +1.0 % (slow_cold), -0.3 to +2.3 % (fast_hot) of 5 MHz and the tracking -5.5 to +1.6 % at tt, -4.2 to +5.2 % at slow_cold, -5.2 to -0.4 % at fast_hot. The tracking's sigma (2.2, 2.8 and 1.6 %) is mostly the shaper's own spread, since the unit-to-master ratio gives about 1.5 % of it, and sample 4 is the lowest die at every corner. The forward bias stays within 179 to 348 mV, clear of both ends of the well range. The group-delay deviation reaches 21.7, 14.3 and 15.0 % at tt, slow_cold and fast_hot over the samples, from the sweep's lowest points. The group_delay row holds the nominal circuit only.
+- lock, acquire, power, pulse_typical and pulse_corners come from `main`. The 12 fC peak is 200.1, 212.1 and 187.9 mV at tt, slow_cold and fast_hot, the power is 1.85 and 5.29 mW at slow_cold and fast_hot (the row holds at tt only), and the pulse's level 1 us after its peak is -0.018, -0.018 and -0.001 % of the peak.
+- enc comes from `enc`. ENC shares at tt (e- rms): main CSA 151, dummy 50, rail 10.6, signal inverters 96, CMFF and gain-enhancement devices 64, CMFB 39, tuning loop 3.6.
+- linearity comes from `linearity`. The 12 fC peak is 198.3, 208.9 and 182.9 mV at tt, slow_cold and fast_hot.
+- regulator_pm, csa_pm, cmfb_pm, startup, tuning_acquire and the block figures come from the block decks. The master locks within +0.05 % (tt), -0.41 % (slow_cold) and +0.36 % (fast_hot) of the 5 MHz point of its own AC sweep (`tuning_loop`).
 - master_ratio comes from `gm_unit` with 30 samples at tt and 10 at the other corners. master_ratio is 2.000 at every corner without mismatch.
 - master_ugf and biquad1_q come from `signoff run signoff/master_int.toml` and `signoff run signoff/biquad1.toml`, extracted.
-- model_agreement comes from `model`. The model's corner is 39.61, 40.39 and 39.36 MHz against the transistors' 39.50, 40.05 and 39.50 MHz. Its own trim picks codes 14, 4 and 28 where the chain's AC search picks 13, 3 and 28, so its well bias differs, and that difference was not traced.
+- model_agreement comes from `model`. The model's corner is 39.59, 40.43 and 39.24 MHz against the transistors' 39.48, 40.12 and 39.33 MHz. Its own trim picks codes 14, 4 and 28 where the chain's AC search picks 13, 3 and 28, so its well bias differs, and that difference was not traced.
 - `make trim-compare` runs the AC and the transient trim searches on every corner and sample of f3db_mismatch. They chose the same code on 27 of 33 dice. The other six differ by one code at near-ties, where the transient search reads every code 0.3 to 1.6 % high because it assumes a master DC gain of 8 (the master has 4.4 to 6.6). This record was run on the sources before the loop and shaper changes of R26 and R32 (doc/design_review.rst).
 - With a 5 mV source at the master's input (`make records`, on the same earlier sources) the AC search picks code 14 and the chain locks at 39.175 MHz, against 39.279 MHz without it.
 
 The `model` bench predicts the locked corner from simulations of the blocks alone, each with the netlist that the chain uses, so master_int and biquad1 are extracted. It finds the trim code from the master integrator's gain at 5 MHz and at 100 kHz at every code (27 C, 0.2 V of forward bias), which gives its unity-gain frequency with its own DC gain, and the well bias at lock from the gain at 5 MHz over the well range at the corner temperature, corrected by the squarer pair's amplitude error. Each biquad alone then gives its node admittances at that bias, from a test current into each node, and its transfer with the next stage as load. The cascade of the two biquads is the model's shaper. The model also prints each node's capacitance and its non-MIM part, each biquad's f0 and Q at 10 and 40 MHz, the unit's gm and tuning slope, and ENC from `.noise` of the CSA pair and the biquads through its own shaped pulse. The same bench runs the transistor `locked` deck and prints `agree_pct`. The datasheet gives the model's figures and its records over temperature and charge. With the master at twice its ratio (the planted fault `master_ratio`), the model predicted code 31, the well at its 0 V clamp and 23.42 MHz at tt, where the transistors read 23.45 MHz, on the sources before the loop and shaper changes of R26 and R32 (doc/design_review.rst).
 
-The planted faults are patches in tests/faults that signoff applies to a copy of the project, where the named check must then fail. The figures in the last column come from signoff's fault run on the sources before the loop and shaper changes of R26 and R32 (doc/design_review.rst).
+The planted faults are patches in tests/faults that signoff applies to a copy of the project, where the named check must then fail. The figures in the last column come from signoff's fault run of `.ci/run` on these sources.
 
 | Fault | Configuration | Slip | Check that must fail |
 |---|---|---|---|
-| startup_held_pair | linphaseshaper | the first shaper node pair held at the rail during start-up only | startup |
-| gm_no_latch | linphaseshaper | the unit's gain-enhancement pair drawn at 0.36/0.72 um for 0.3/0.6 um, schematic and layout | gm_no_latch (gout -5.4 to -0.9 uS over 10 samples at each corner, in signoff's fault run) |
-| master_ratio | linphaseshaper | the master's signal devices drawn with eight fingers, the unit's gm on the master's four banks | f3db (23.45, 18.87 and 32.71 MHz at tt, slow_cold and fast_hot, in signoff's fault run) |
+| startup_held_pair | linphaseshaper | the first shaper node pair held at the rail during start-up only | startup (30 us at every corner, still out of range at the end of the 40 us run) |
+| gm_no_latch | linphaseshaper | the unit's gain-enhancement pair drawn at 0.36/0.72 um for 0.3/0.6 um, schematic and layout | gm_no_latch (gout -5.4 to -0.9 uS over 10 samples at each corner) |
+| master_ratio | linphaseshaper | the master's signal devices drawn with eight fingers, the unit's gm on the master's four banks | f3db (24.18, 19.88 and 33.32 MHz at tt, slow_cold and fast_hot) |
 | well_short | master_int | the vreg guard well drawn into the tuned n-well | lvs |
 
 The whole-chain benches integrate with the trapezoidal rule at steps of at most 4 ns. Every bench runs ngspice's KLU solver with `rshunt=1e12`, 1 pA/V from every node to ground. That settles the bottom plates of open bank bits at the 0 V that their switches' leakage gives, where KLU alone stopped on a pseudo-transient operating point. `enc` switches to the Sparse solver for its noise run, which KLU does not support.
@@ -115,12 +115,12 @@ The drawn blocks:
 
 | Block | Area (um2) | Check |
 |---|---|---|
-| master_int | 11,426 | DRC, LVS and pex pass, planted well short caught by LVS |
+| master_int | 36,555 | DRC, LVS and pex pass, planted well short caught by LVS |
 | biquad1 | 21,317 | DRC, LVS and pex pass |
 
 ![master integrator](doc/master_int_layout.png) ![biquad 1](doc/biquad1_layout.png)
 
-Before the dummy resistors were drawn, the largest node wiring was 68 fF a side on the master's outputs, 133 fF on biquad 1's node 1 and 194 fF on its node 2, with at most 11.4 fF between the two sides of a pair. These are sums of the extracted capacitance, and they were not summed again after the resistors were added.
+Before the dummy resistors were drawn, the largest node wiring was 68 fF a side on the master's outputs, 133 fF on biquad 1's node 1 and 194 fF on its node 2, with at most 11.4 fF between the two sides of a pair. These are sums of the extracted capacitance, and they were not summed again after the resistors were added. The four-cell master's outputs carry 164 fF a side, most of it along its four banks.
 
 ### Crossed corners
 
@@ -165,4 +165,4 @@ The command benches (`locked`, `main`, `enc`, `linearity`) are in `measure/bench
 
 The IP has no clocked logic. The trim code and `en` are static pins, so no logic bench or flow applies.
 
-`.ci/run` on commit 031e185, in a fresh clone with an empty HOME on 8 cores, ran the rows of signoff/linphaseshaper.toml in 2933 s, over the 30 minutes that the specification aims at. Most of that is the 33 runs of `locked`, one for each corner and mismatch sample, each a 25 us lock after the trim search, and other runs shared the cores for part of it. That run failed on master_ratio_tt alone, which is now on the pending list (doc/failures.md). This is a benchmark, not a timed test.
+`.ci/run` on commit 2c3bf3c, in a fresh clone with an empty HOME on 8 cores and nothing else running, took 3976 s and ended with SIGNOFF OPEN for linphaseshaper (linearity and master_ratio_corners at slow_cold pending) and SIGNOFF PASS for master_int and biquad1. The rows of signoff/linphaseshaper.toml took 2958 s and the planted faults 869 s, over the 30 minutes that the specification aims at. The rows are bound by total CPU, about 20,000 CPU-seconds, more than half of it in the 33 runs of `locked`, one for each corner and mismatch sample, each a 25 us lock after the trim search. A shorter lock from a predicted start was refused by its own settle test at every corner (doc/design_review.rst, R31). This is a benchmark, not a timed test.

@@ -35,7 +35,7 @@ Drive frefp and frefn with a 5 MHz sine of 150 mV peak differential, in antiphas
 
 ### Trim
 
-The trim is found once per die at 27 C with en low. The well then sits at the 0.2 V trim point, and the code on t4 to t0 selects the capacitance of every bank at once (the master's and the shaper's four nodes). A higher code adds capacitance and lowers the corner. Over the 32 codes the master's unity-gain frequency at the trim point changes by 2.2:1 on the ff process to 2.6:1 on ss, and one code step moves it by 1.6 to 4.9 %, depending on the code and the process (the model's trim sweep at 27 C in `make model-runs`).
+The trim is found once per die at 27 C with en low. The well then sits at the 0.2 V trim point, and the code on t4 to t0 selects the capacitance of every bank at once (the master's and the shaper's four nodes). A higher code adds capacitance and lowers the corner. Over the 32 codes the master's unity-gain frequency at the trim point changes by 2.2:1 on the ff process to 2.6:1 on ss, and one code step moves it by 1.6 to 5.2 %, depending on the code and the process (the model's trim sweep at 27 C in `make model-runs`).
 
 To trim, proceed as follows:
 1. Hold the die at 27 C, with the supply, ibias and the reference applied.
@@ -57,19 +57,19 @@ Every node carries a dummy load of PMOS gates, so that it has the same non-MIM s
 
 | Section | Bessel f0 (MHz) | Bessel Q | As built f0 (MHz) | As built Q |
 |---|---|---|---|---|
-| biquad 1 | 57.21 | 0.522 | 43.28 | 0.538 |
-| biquad 2 | 64.13 | 0.806 | 62.31 | 1.057 |
+| biquad 1 | 57.21 | 0.522 | 43.25 | 0.538 |
+| biquad 2 | 64.13 | 0.806 | 62.27 | 1.058 |
 
 The as-built values are the model's at tt, from the node admittances at 10 MHz at the model's code 14 and lock (`make model-runs`, extracted chain). The Node capacitances and the biquads section gives them at every corner and at 40 MHz. This pole set meets the group-delay row, but the locked corner is more sensitive to biquad 1's f0 and Q than with Bessel poles. Moving biquad 1's damping from node 2 to node 1 was also simulated. It met biquad1_q and the linearity row, but node 1 then carried 511 fF of fixed capacitance and biquad 1 sat near 50 MHz with Q 0.50, and no refit of biquad 2 gave both a flat group delay and a centred corner at all three corners. That change was not kept (see the biquad1 entry of Design failures).
 
-The 12 fC pulse of `linearity` at tt is drawn below against the pulse of an ideal fourth-order Bessel shaper with the same -3 dB frequency (39.50 MHz, `locked` at tt), behind a CSA with a 50 ns decay and the same 2 ns charge, scaled to the same peak. `make plots` prints the two peak times and widths.
+The 12 fC pulse of `linearity` at tt is drawn below against the pulse of an ideal fourth-order Bessel shaper with the same -3 dB frequency (39.48 MHz, `locked` at tt), behind a CSA with a 50 ns decay and the same 2 ns charge, scaled to the same peak. `make plots` prints the two peak times and widths.
 
 | Figure | As built, extracted chain | Ideal Bessel |
 |---|---|---|
 | peak, time after the start of the charge (ns) | 18.1 | 16.9 |
-| width at half peak (ns) | 49.0 | 43.6 |
+| width at half peak (ns) | 48.9 | 43.6 |
 
-The as-built pulse peaks 1.2 ns later. It falls faster than the ideal pulse just after the peak, lies above it from about 35 ns on and is 5.4 ns wider at half peak. The ideal chain takes the CSA's decay as 50 ns, so the tails compare the shapers only as far as the CSA meets that value.
+The as-built pulse peaks 1.2 ns later. It falls faster than the ideal pulse just after the peak, lies above it from about 35 ns on and is 5.3 ns wider at half peak. The ideal chain takes the CSA's decay as 50 ns, so the tails compare the shapers only as far as the CSA meets that value.
 
 ![pulse against an ideal Bessel shaper](plots/bessel_pulse_tt.png)
 
@@ -95,13 +95,13 @@ From `locked` at each corner, extracted chain. The master's unity-gain frequency
 
 | Corner | Trim code | Locked well forward bias (mV) | Master unity-gain frequency (MHz) | Locked -3 dB frequency (MHz) | Tracking (%) | Group-delay deviation to 40 MHz (%) | Group delay at DC (ns) |
 |---|---|---|---|---|---|---|---|
-| tt | 13 | 178.8 | 5.002 | 39.50 | -1.28 | 2.72 | 9.17 |
-| slow_cold | 3 | 201.8 | 4.975 | 40.05 | +0.64 | 2.83 | 9.11 |
-| fast_hot | 28 | 299.5 | 5.022 | 39.50 | -1.68 | 1.73 | 9.11 |
+| tt | 13 | 177.7 | 5.002 | 39.48 | -1.34 | 2.72 | 9.18 |
+| slow_cold | 3 | 204.6 | 4.980 | 40.12 | +0.72 | 2.82 | 9.09 |
+| fast_hot | 28 | 289.6 | 5.017 | 39.33 | -2.00 | 1.74 | 9.15 |
 
-The specification's window for the locked -3 dB frequency is 37.6 to 42.4 MHz, and its group-delay limit is 5 %. The locked corner spreads over 39.50 to 40.05 MHz, 1.4 % of 40 MHz, across the three corners. The master lies within 0.5 % of 5 MHz at every corner, so the remaining error is the shaper's tracking of its master.
+The specification's window for the locked -3 dB frequency is 37.6 to 42.4 MHz, and its group-delay limit is 5 %. The locked corner spreads over 39.33 to 40.12 MHz, 2.0 % of 40 MHz, across the three corners. The master lies within 0.5 % of 5 MHz at every corner, so the remaining error is the shaper's tracking of its master.
 
-With mismatch, the f3db_mismatch row runs `locked` on 10 samples at each corner (`signoff run signoff/linphaseshaper.toml`, extracted chain). Every one of the 30 samples locks inside the window, at 38.45 to 40.76 MHz at tt, 38.85 to 41.56 MHz at slow_cold and 38.03 to 40.94 MHz at fast_hot, with a tracking error of -4.2 to +4.3 %. The group-delay deviation of those samples exceeds 5 % in 14 of the 30, up to 22.8 % (tt), 15.4 % (slow_cold) and 14.9 % (fast_hot). The specification's group-delay row judges the corners without mismatch only.
+With mismatch, the f3db_mismatch row runs `locked` on 10 samples at each corner (`signoff run signoff/linphaseshaper.toml`, extracted chain). Every one of the 30 samples locks inside the window, at 37.74 to 40.55 MHz at tt, 38.12 to 41.78 MHz at slow_cold and 37.93 to 40.28 MHz at fast_hot, with the master within -0.7 to +2.3 % of 5 MHz and a tracking error of -5.5 to +5.2 %. The tracking error's sigma is 2.2, 2.8 and 1.6 % at tt, slow_cold and fast_hot, of which the unit-to-master ratio (master_ratio) is about 1.5 %, so the shaper's own spread sets most of it. Sample 4 is the lowest at every corner (37.74, 38.12 and 37.93 MHz). The group-delay deviation of those samples exceeds 5 % in 14 of the 30, up to 21.7 % (tt), 14.3 % (slow_cold) and 15.0 % (fast_hot). The specification's group-delay row judges the corners without mismatch only.
 
 ![locked response](plots/locked_response.png)
 
@@ -125,11 +125,11 @@ Before tuning is the -3 dB frequency at the trim code with the well at the 0.2 V
 
 | Corner | Trim code | Before tuning (MHz) | Error | After tuning (MHz) | Error |
 |---|---|---|---|---|---|
-| tt | 13 | 39.94 | -0.1 % | 39.50 | -1.2 % |
-| slow_cold | 3 | 40.03 | +0.1 % | 40.05 | +0.1 % |
-| fast_hot | 28 | 37.91 | -5.2 % | 39.50 | -1.2 % |
+| tt | 13 | 39.94 | -0.1 % | 39.48 | -1.3 % |
+| slow_cold | 3 | 40.03 | +0.1 % | 40.12 | +0.3 % |
+| fast_hot | 28 | 37.91 | -5.2 % | 39.33 | -1.7 % |
 
-The loop locks the master, not the shaper. At tt the trim and the lock both run at 27 C, but code 13 leaves the master 1.2 % above 5 MHz at the trim point (5.06 MHz in the trim search), so the loop lowers the well bias by 21 mV. Before tuning, that master error and the shaper's tracking error of -1.3 % happen to cancel, and after tuning only the tracking error is left. At slow_cold the untuned shaper happens to lie on 40 MHz, and the lock keeps it there.
+The loop locks the master, not the shaper. At tt the trim and the lock both run at 27 C, but code 13 leaves the master 1.2 % above 5 MHz at the trim point (5.06 MHz in the trim search), so the loop lowers the well bias by 22 mV. Before tuning, that master error and the shaper's tracking error of -1.3 % happen to cancel, and after tuning only the tracking error is left. At slow_cold the untuned shaper happens to lie on 40 MHz, and the lock keeps it there.
 
 ### Lock
 
@@ -137,9 +137,9 @@ From `main` at each corner, extracted chain. lock_us is the last time after enab
 
 | Corner | lock_us | acquire_us | Final well bias from 400 mV and from 0 mV (mV) | Well ripple (mV peak to peak) |
 |---|---|---|---|---|
-| tt | 0 | 7.51 | 178.8, 177.6 | 0.29 |
-| slow_cold | 0 | 8.05 | 201.5, 201.2 | 0.83 |
-| fast_hot | 0 | 7.46 | 299.9, 299.9 | 1.10 |
+| tt | 0 | 7.89 | 177.7, 176.5 | 0.32 |
+| slow_cold | 0 | 8.28 | 204.3, 203.4 | 0.89 |
+| fast_hot | 0 | 8.11 | 290.1, 290.8 | 1.23 |
 
 The specification allows 20 us. lock_us is 0 at every corner because the trim point already lies inside the band.
 
@@ -165,10 +165,10 @@ on the extracted chain. With POWER_BY_BLOCK set, the `locked` bench simulates be
 | shaper (gm_input, two biquads, CMFB) | 1839.6 | 1054.3 | 3326.6 |
 | tuning loop (master, trip-point replica, buffers, squarers, error OTA, well bias) | 617.1 | 428.9 | 952.5 |
 | sum of the blocks | 3092.0 | 1850.0 | 5290.9 |
-| `main` power_mw, same corner | 3020.0 | 1795.1 | 5202.6 |
+| `main` power_mw, same corner | 3091.7 | 1849.0 | 5293.2 |
 | well current (pA) | 65.2 | 15.8 | 29,196 |
 
-The blocks add up to 0.01 % more than `main`'s power_mw at tt, 0.05 % more at slow_cold and 0.04 % less at fast_hot. The two benches use the same 4 ns step limit in the lock transient and differ in their averaging window. The specification's power limit is 4 mW at tt and 3.3 V, regulator and well current included, and it applies at tt only. The well current is the current that the well follower sinks from vwell at the forced lock operating point. It is read at DC, because the well still drifts by a fraction of a millivolt at the end of the lock, and in the transient that drift carries more charge through the well's capacitance than the junctions do.
+The blocks add up to 0.01 % more than `main`'s power_mw at tt, 0.06 % more at slow_cold and 0.04 % less at fast_hot. The tuning loop draws 73 uW more at tt than it did with a one-cell master (543.8 uW in the same record on the earlier sources). The two benches use the same 4 ns step limit in the lock transient and differ in their averaging window. The specification's power limit is 4 mW at tt and 3.3 V, regulator and well current included, and it applies at tt only. The well current is the current that the well follower sinks from vwell at the forced lock operating point. It is read at DC, because the well still drifts by a fraction of a millivolt at the end of the lock, and in the transient that drift carries more charge through the well's capacitance than the junctions do.
 
 ### Noise
 
@@ -176,18 +176,18 @@ From `enc` at each corner, extracted chain. ENC is estimated from `.noise`, beca
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| ENC (e- rms) | 214.5 | 225.2 | 231.6 |
-| main CSA (e-) | 150.1 | 144.8 | 175.5 |
-| dummy CSA and its low-pass (e-) | 49.5 | 30.9 | 72.9 |
-| regulator and bias (e-) | 10.6 | 10.8 | 11.1 |
-| signal inverters of the shaper (e-) | 95.3 | 108.8 | 88.7 |
-| CMFF and gain-enhancement devices (e-) | 63.7 | 79.0 | 53.5 |
-| CMFB drives (e-) | 39.0 | 47.0 | 34.1 |
-| other shaper devices (e-) | 79.2 | 91.5 | 74.1 |
-| tuning loop (e-) | 3.9 | 4.2 | 4.3 |
+| ENC (e- rms) | 215.9 | 227.5 | 232.6 |
+| main CSA (e-) | 151.0 | 146.3 | 176.2 |
+| dummy CSA and its low-pass (e-) | 49.8 | 31.2 | 73.3 |
+| regulator and bias (e-) | 10.6 | 10.8 | 11.0 |
+| signal inverters of the shaper (e-) | 95.9 | 109.9 | 89.0 |
+| CMFF and gain-enhancement devices (e-) | 64.1 | 79.8 | 53.8 |
+| CMFB drives (e-) | 39.3 | 47.4 | 34.2 |
+| other shaper devices (e-) | 79.7 | 92.4 | 74.4 |
+| tuning loop (e-) | 3.6 | 3.8 | 3.9 |
 | testbench sources and resistors (e-) | 0.5 | 0.5 | 0.5 |
-| output noise (uV rms) | 577.3 | 620.0 | 618.7 |
-| peak per electron (uV) | 2.691 | 2.753 | 2.671 |
+| output noise (uV rms) | 577.2 | 619.8 | 618.7 |
+| peak per electron (uV) | 2.673 | 2.725 | 2.660 |
 
 The specification's limit is 250 e- rms with the 200 fF detector.
 
@@ -197,17 +197,17 @@ The peak at 1 to 12 fC comes from `linearity` at each corner, extracted chain, f
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| peak at 1 fC (mV) | 16.80 | 17.18 | 16.67 |
-| peak at 2 fC (mV) | 34.22 | 34.97 | 33.77 |
-| peak at 4 fC (mV) | 68.98 | 70.23 | 67.68 |
-| peak at 6 fC (mV) | 103.28 | 105.22 | 100.55 |
-| peak at 8 fC (mV) | 136.70 | 140.03 | 131.41 |
-| peak at 10 fC (mV) | 168.62 | 174.68 | 159.19 |
-| peak at 12 fC (mV) | 198.16 | 208.87 | 183.01 |
-| nonlinearity over 1 to 12 fC (% of full scale) | 1.44 | 0.27 | 2.97 |
-| 12 fC peak in `main` (mV) | 199.9 | 211.9 | 187.9 |
-| peaking time in `main` (ns) | 18.3 | 18.8 | 18.3 |
-| level 1 us after the peak in `main` (% of peak) | -0.038 | -0.050 | -0.002 |
+| peak at 1 fC (mV) | 16.68 | 17.01 | 16.60 |
+| peak at 2 fC (mV) | 34.10 | 34.79 | 33.69 |
+| peak at 4 fC (mV) | 68.87 | 70.07 | 67.60 |
+| peak at 6 fC (mV) | 103.20 | 105.08 | 100.47 |
+| peak at 8 fC (mV) | 136.67 | 139.93 | 131.34 |
+| peak at 10 fC (mV) | 168.67 | 174.63 | 159.12 |
+| peak at 12 fC (mV) | 198.28 | 208.88 | 182.92 |
+| nonlinearity over 1 to 12 fC (% of full scale) | 1.42 | 0.25 | 2.98 |
+| 12 fC peak in `main` (mV) | 200.1 | 212.1 | 187.9 |
+| peaking time in `main` (ns) | 18.4 | 18.8 | 18.4 |
+| level 1 us after the peak in `main` (% of peak) | -0.018 | -0.018 | -0.001 |
 
 The nonlinearity is the largest residual of a least-squares line through the seven peaks, over the line's value at 12 fC. The specification allows 2 %, which fast_hot misses (see Rows not met). Its other limits are 150 to 260 mV for the 12 fC peak at tt and 10 to 25 ns of peaking time at every corner. The pulses at tt are written by `linearity` as pulse_1fc.txt to pulse_12fc.txt (outp less outn against time).
 
@@ -236,11 +236,11 @@ From `make model-runs`, extracted chain.
 
 | Corner | Code, model / transistors | Forward bias at lock (mV), model / transistors | Locked -3 dB frequency (MHz), model / transistors | agree_pct |
 |---|---|---|---|---|
-| tt | 14 / 13 | 238.0 / 178.8 | 39.61 / 39.50 | 0.26 |
-| slow_cold | 4 / 3 | 288.6 / 201.8 | 40.39 / 40.05 | 0.85 |
-| fast_hot | 28 / 28 | 291.2 / 299.5 | 39.36 / 39.50 | 0.36 |
+| tt | 14 / 13 | 236.9 / 177.7 | 39.59 / 39.48 | 0.26 |
+| slow_cold | 4 / 3 | 290.0 / 204.6 | 40.43 / 40.12 | 0.77 |
+| fast_hot | 28 / 28 | 283.8 / 289.6 | 39.24 / 39.33 | 0.25 |
 
-At tt and slow_cold the model trims one code higher than the transistors. At the transistors' code its estimate of the master's unity-gain frequency lies 1.4 % (tt) and 2.8 % (slow_cold) above the frequency that the chain's AC trim search reads, and 0.7 % above at fast_hot. The extra code adds capacitance, which the model's lock makes up with 59 and 87 mV more forward bias, so the locked corners still agree within 0.85 %. At fast_hot, on the same code, the forward bias differs by 8 mV. The squarer pair's error e reads below 1e-7 % without mismatch. On the design before the rppd-fed dummy loads, with the master at twice its ratio (the planted fault `master_ratio`), the model picked code 31, put the well on its 0 V clamp and predicted 23.42 MHz at tt and 32.70 MHz at fast_hot, where the transistors read 23.45 and 32.71 MHz in the same `model` run on the patched copy. That fault run has not been repeated on the present design.
+At tt and slow_cold the model trims one code higher than the transistors. At the transistors' code its estimate of the master's unity-gain frequency lies 1.2 % (tt) and 2.4 % (slow_cold) above the frequency that the chain's AC trim search reads, and 0.5 % above at fast_hot. The extra code adds capacitance, which the model's lock makes up with 59 and 85 mV more forward bias, so the locked corners still agree within 0.77 %. At fast_hot, on the same code, the forward bias differs by 6 mV. The squarer pair's error e reads below 1e-7 % without mismatch. On the design before the rppd-fed dummy loads, with the master at twice its ratio (the planted fault `master_ratio`), the model picked code 31, put the well on its 0 V clamp and predicted 23.42 MHz at tt and 32.70 MHz at fast_hot, where the transistors read 23.45 and 32.71 MHz in the same `model` run on the patched copy. That fault run has not been repeated on the present design.
 
 ### Node capacitances and the biquads
 
@@ -249,21 +249,21 @@ From `make model-runs`, extracted chain, at each corner's model code and model l
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | code | 14 | 4 | 28 |
-| node 1, all / non-MIM (fF) | 778.0 / 442.1 | 562.6 / 431.6 | 1021.3 / 447.7 |
-| node 2, all / non-MIM (fF) | 882.2 / 516.8 | 635.1 / 507.7 | 1163.8 / 522.8 |
-| node 3, all / non-MIM (fF) | 468.9 / 258.2 | 335.6 / 248.3 | 620.6 / 267.1 |
-| node 4, all / non-MIM (fF) | 622.4 / 343.4 | 446.4 / 332.3 | 823.7 / 353.4 |
-| unit gm at 0 / lock / 400 mV (uS) | 182.3 / 205.2 / 223.8 | 124.0 / 149.0 / 160.6 | 240.4 / 269.5 / 282.3 |
-| tuning slope at lock (% of gm per 100 mV) | 5.2 | 6.6 | 4.2 |
-| master DC gain | 5.45 | 4.52 | 6.59 |
-| biquad 1 f0 (MHz) and Q at 10 MHz | 43.28, 0.538 | 43.54, 0.540 | 43.64, 0.537 |
-| biquad 1 f0 (MHz) and Q at 40 MHz | 44.89, 0.545 | 45.69, 0.549 | 44.88, 0.542 |
-| biquad 2 f0 (MHz) and Q at 10 MHz | 62.31, 1.057 | 63.20, 1.065 | 61.85, 1.042 |
-| biquad 2 f0 (MHz) and Q at 40 MHz | 62.92, 1.033 | 64.03, 1.032 | 62.33, 1.024 |
-| locked -3 dB frequency (MHz) | 39.61 | 40.39 | 39.36 |
-| group-delay deviation to 40 MHz (%) | 2.72 | 2.87 | 2.26 |
+| node 1, all / non-MIM (fF) | 778.0 / 442.0 | 562.6 / 431.6 | 1021.3 / 447.7 |
+| node 2, all / non-MIM (fF) | 882.2 / 516.8 | 635.1 / 507.7 | 1163.7 / 522.7 |
+| node 3, all / non-MIM (fF) | 468.8 / 258.2 | 335.6 / 248.3 | 620.5 / 267.0 |
+| node 4, all / non-MIM (fF) | 622.4 / 343.3 | 446.4 / 332.3 | 823.7 / 353.3 |
+| unit gm at 0 / lock / 400 mV (uS) | 182.3 / 205.1 / 223.8 | 124.0 / 149.1 / 160.6 | 240.4 / 268.7 / 282.3 |
+| tuning slope at lock (% of gm per 100 mV) | 5.2 | 6.6 | 4.1 |
+| master DC gain | 5.99 | 4.88 | 7.28 |
+| biquad 1 f0 (MHz) and Q at 10 MHz | 43.25, 0.538 | 43.58, 0.540 | 43.50, 0.537 |
+| biquad 1 f0 (MHz) and Q at 40 MHz | 44.87, 0.545 | 45.73, 0.549 | 44.74, 0.542 |
+| biquad 2 f0 (MHz) and Q at 10 MHz | 62.27, 1.058 | 63.25, 1.065 | 61.67, 1.042 |
+| biquad 2 f0 (MHz) and Q at 40 MHz | 62.89, 1.033 | 64.09, 1.032 | 62.14, 1.024 |
+| locked -3 dB frequency (MHz) | 39.59 | 40.43 | 39.24 |
+| group-delay deviation to 40 MHz (%) | 2.72 | 2.87 | 2.27 |
 
-The unit's gm against well bias at each corner temperature is drawn below. The master's DC gain is 4.5 to 6.6, not the 8 of its design, so its damping is larger than planned. The model's trim takes that gain at each code, and the testbenches' trim search reads the unity-gain crossing itself, so neither depends on the design value. The rppd-fed dummies make each node's admittance depend on frequency, so biquad 1's f0 reads 3 to 5 % and its Q 1 to 2 % higher at 40 MHz than at 10 MHz.
+The unit's gm against well bias at each corner temperature is drawn below. The master's DC gain is 4.9 to 7.3, not the 8 of its design, so its damping is larger than planned. The model's trim takes that gain at each code, and the testbenches' trim search reads the unity-gain crossing itself, so neither depends on the design value. The rppd-fed dummies make each node's admittance depend on frequency, so biquad 1's f0 reads 3 to 5 % and its Q 1 to 2 % higher at 40 MHz than at 10 MHz.
 
 ![unit gm against well bias](plots/gm_well_bias.png)
 
@@ -274,11 +274,11 @@ From `make model-runs`, extracted chain, at the model's code and lock, against `
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | ENC, model (e- rms) | 209.3 | 217.2 | 228.9 |
-| ENC, `enc` (e- rms) | 214.5 | 225.2 | 231.6 |
+| ENC, `enc` (e- rms) | 215.9 | 227.5 | 232.6 |
 | main CSA, model (e-) | 144.7 | 137.5 | 171.9 |
 | dummy CSA and low-pass, model (e-) | 49.4 | 31.0 | 73.3 |
-| shaper, model (e-) | 143.0 | 165.2 | 132.1 |
-| peak per electron, model (uV) | 2.687 | 2.755 | 2.667 |
+| shaper, model (e-) | 143.0 | 165.2 | 132.0 |
+| peak per electron, model (uV) | 2.687 | 2.755 | 2.668 |
 | peaking time, model (ns) | 18.5 | 19.5 | 18.0 |
 
 ### Tuning range and locked corner over temperature
@@ -287,20 +287,20 @@ From `make model-runs`, extracted chain, at the model's code and lock, against `
 
 | Process (corner) | Temperature (C) | Forward bias at lock (mV) | -3 dB frequency at 0 / 200 / 400 mV (MHz) | Locked (MHz) | Error |
 |---|---|---|---|---|---|
-| tt | 10 | 237.1 | 35.18 / 38.95 / 43.49 | 39.72 | -0.7 % |
-| tt | 27 | 238.0 | 35.21 / 38.84 / 43.24 | 39.61 | -1.0 % |
-| tt | 50 | 241.6 | 35.22 / 38.68 / 42.89 | 39.48 | -1.3 % |
-| tt | 70 | 247.8 | 35.20 / 38.51 / 42.56 | 39.40 | -1.5 % |
-| ss (slow_cold) | 10 | 288.6 | 33.75 / 38.17 / 43.49 | 40.39 | +1.0 % |
-| ss (slow_cold) | 27 | 269.5 | 34.17 / 38.47 / 43.64 | 40.14 | +0.3 % |
-| ss (slow_cold) | 50 | 242.6 | 34.77 / 38.89 / 43.88 | 39.87 | -0.3 % |
-| ss (slow_cold) | 70 | 219.2 | 35.27 / 39.24 / 44.09 | 39.67 | -0.8 % |
-| ff (fast_hot) | 10 | 189.3 | 36.29 / 39.57 / 43.53 | 39.38 | -1.6 % |
-| ff (fast_hot) | 27 | 214.2 | 35.96 / 39.10 / 42.92 | 39.35 | -1.6 % |
-| ff (fast_hot) | 50 | 252.8 | 35.50 / 38.46 / 42.08 | 39.34 | -1.7 % |
-| ff (fast_hot) | 70 | 291.2 | 35.10 / 37.89 / 41.34 | 39.36 | -1.6 % |
+| tt | 10 | 236.6 | 35.18 / 38.95 / 43.49 | 39.71 | -0.7 % |
+| tt | 27 | 236.9 | 35.21 / 38.84 / 43.24 | 39.59 | -1.0 % |
+| tt | 50 | 239.5 | 35.22 / 38.68 / 42.89 | 39.44 | -1.4 % |
+| tt | 70 | 244.8 | 35.20 / 38.51 / 42.56 | 39.34 | -1.6 % |
+| ss (slow_cold) | 10 | 290.0 | 33.75 / 38.17 / 43.49 | 40.43 | +1.1 % |
+| ss (slow_cold) | 27 | 270.4 | 34.17 / 38.47 / 43.64 | 40.16 | +0.4 % |
+| ss (slow_cold) | 50 | 242.7 | 34.77 / 38.89 / 43.88 | 39.87 | -0.3 % |
+| ss (slow_cold) | 70 | 218.6 | 35.27 / 39.24 / 44.09 | 39.65 | -0.9 % |
+| ff (fast_hot) | 10 | 185.4 | 36.29 / 39.57 / 43.53 | 39.31 | -1.7 % |
+| ff (fast_hot) | 27 | 209.6 | 35.96 / 39.10 / 42.92 | 39.27 | -1.8 % |
+| ff (fast_hot) | 50 | 246.8 | 35.50 / 38.46 / 42.08 | 39.23 | -1.9 % |
+| ff (fast_hot) | 70 | 283.8 | 35.10 / 37.89 / 41.34 | 39.24 | -1.9 % |
 
-The model trims the three processes to codes 14, 4 and 28. The locked corner stays within the specification's 6 % at every process and temperature of the record, and also within the 3 % of the stretch row. The loop holds each process within 1.8 % over 10 to 70 C (0.8 % on tt, 1.8 % on ss and 0.1 % on ff). The remaining error is the shaper's offset from the master at each process, about -1 % on tt, 0 on ss and -1.6 % on ff. No lock reaches a clamp. At ff and 70 C the lock sits at 291 mV, and 0.4 V of forward bias reaches 41.34 MHz.
+The model trims the three processes to codes 14, 4 and 28. The locked corner stays within the specification's 6 % at every process and temperature of the record, and also within the 3 % of the stretch row. The loop holds each process within 2.0 % over 10 to 70 C (0.9 % on tt, 2.0 % on ss and 0.2 % on ff). The remaining error is the shaper's offset from the master at each process, about -1 % on tt, 0 on ss and -1.8 % on ff. No lock reaches a clamp. At ff and 70 C the lock sits at 284 mV, and 0.4 V of forward bias reaches 41.34 MHz.
 
 ![model over temperature](plots/model_temperature.png)
 
@@ -313,9 +313,9 @@ The model trims the three processes to codes 14, 4 and 28. The locked corner sta
 | peak at 12 fC, large-signal model (mV) | 214.5 | 228.8 | 198.4 |
 | nonlinearity over the row's seven charges, model (%) | 0.31 | 0.50 | 1.59 |
 | nonlinearity over 1 to 12 fC in 0.5 fC steps, model (%) | 0.43 | 0.68 | 1.96 |
-| nonlinearity, `linearity` on the transistors (%) | 1.44 | 0.27 | 2.97 |
+| nonlinearity, `linearity` on the transistors (%) | 1.42 | 0.25 | 2.98 |
 
-This record fails to reproduce the transistors. The model lies 1.7 to 6.4 % above the transistors at 1 fC and 8 to 10 % above their 12 fC peak, and it misses the compression behind node 1 that sets the INL at fast_hot. It runs at the model's own code and lock, one code above the transistors' at tt and slow_cold. The tables hold every output at the trip point, so the common mode of node 1, which falls with the step in the circuit, is not in the model, nor are the CSA's own nonlinearity, the CMFB drives and the voltage dependence of the gate capacitance on each node. On the design before the rppd-fed dummy loads, holding the unit's input common mode 40 mV low in a scratch run moved the model's INL at tt by less than 0.05 %. The model's curve therefore does not stand in for the `linearity` bench.
+This record fails to reproduce the transistors. The model lies 2.2 to 7.5 % above the transistors at 1 fC and 8 to 10 % above their 12 fC peak, and it misses the compression behind node 1 that sets the INL at fast_hot. It runs at the model's own code and lock, one code above the transistors' at tt and slow_cold. The tables hold every output at the trip point, so the common mode of node 1, which falls with the step in the circuit, is not in the model, nor are the CSA's own nonlinearity, the CMFB drives and the voltage dependence of the gate capacitance on each node. On the design before the rppd-fed dummy loads, holding the unit's input common mode 40 mV low in a scratch run moved the model's INL at tt by less than 0.05 %. The model's curve therefore does not stand in for the `linearity` bench.
 
 ![large-signal linearity](plots/model_linearity.png)
 
@@ -342,7 +342,7 @@ The rows of the transistor benches that are not met are listed here. signoff/pen
 
 | Row | Figure | Limit | Reading | Run |
 |---|---|---|---|---|
-| linearity | linearity.inl_pct | at most 2 % | 2.97 % at fast_hot | `linearity` above, extracted chain |
+| linearity | linearity.inl_pct | at most 2 % | 2.98 % at fast_hot | `linearity` above, extracted chain |
 | master_ratio_corners | gm_unit.master_ratio, sigma over mean, 10 samples | at most 2 % | 2.22 % at slow_cold (1.33 % at fast_hot, met) | `gm_unit` in `signoff run signoff/linphaseshaper.toml`, master_int extracted |
 
 The drawn blocks alone meet their rows on these sources (`signoff run signoff/master_int.toml` and `signoff run signoff/biquad1.toml`, extracted): master_ugf reads 1.20, 1.61 and 3.50 % (at most 6 %) and biquad1_q 0.505, 0.497 and 0.510 (0.496 to 0.548) at tt, slow_cold and fast_hot.
