@@ -21,7 +21,7 @@
 * It puts about half of biquad 1's output node in gate capacitance, gives 201 uS at
 * tt and 27 C, and spreads -29 % at ss and +32 % at ff at 27 C. Its NMOS sets most
 * of the ratio sigma, which stayed near 2.7 % for the differential pair against one
-* master cell and is 1.4 % against four (gm_unit, tt, 30 samples).
+* master cell and is 1.5 % against four (gm_unit, tt, 30 samples).
 
 * signal inverter from inp to outn
 xna1 outn inp na1 vss sg13_lv_nmos w=1.52u l=0.18u ng=8 ; short NMOS keeps the drift flat

@@ -81,7 +81,7 @@ file delete -force $cell.mag
 load $cell -force
 tech unlock *
 
-# floorplan: bank at the bottom, rail-tied guard well, master cell, dummy gate loads, replica
+# floorplan: four banks in a row at the bottom, rail-tied guard well, master cell, dummy gate loads, replica
 set w_core [lindex $size($core) 2]
 set w_unit [lindex $size($unit) 2]
 set bank_pitch [lindex $size($bank) 2]
