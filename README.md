@@ -124,7 +124,7 @@ Before the dummy resistors were drawn, the largest node wiring was 68 fF a side 
 
 ### Crossed corners
 
-The block benches were run once at the crossed corners by `make crossings` (`signoff/crossings.toml`, outside CI) on these sources. gm_unit, tuning_loop and startup ran with the four-cell master_int and biquad1 extracted as in the main configuration (`signoff sim signoff/crossings.toml gm_unit tuning_loop startup` at the four crossed corners). The other three, which use neither block, ran before the two were added to that configuration. csa_loop, cmfb_loop and gm_unit feed their rail at `vref`, so the supply of a crossed corner does not reach them and their figures equal those of the corner with the same process, temperature and passives.
+The block benches were run once at the crossed corners with `signoff/crossings.toml` (`make crossings`, outside CI) on these sources, gm_unit, tuning_loop and startup with the four-cell master_int and biquad1 extracted as in the main configuration. csa_loop, cmfb_loop and gm_unit feed their rail at `vref`, so the supply of a crossed corner does not reach them and their figures equal those of the corner with the same process, temperature and passives.
 
 | Bench, figure | slow_cold_3v6 (ss, 3.6 V, 10 C) | fast_hot_3v0 (ff, 3.0 V, 70 C) | ss, bcs passives, 27 C | ff, wcs passives, 27 C |
 |---|---|---|---|---|
