@@ -120,7 +120,7 @@ The drawn blocks:
 
 ![master integrator](doc/master_int_layout.png) ![biquad 1](doc/biquad1_layout.png)
 
-Before the dummy resistors were drawn, the largest node wiring was 68 fF a side on the master's outputs, 133 fF on biquad 1's node 1 and 194 fF on its node 2, with at most 11.4 fF between the two sides of a pair. These are sums of the extracted capacitance, and they were not summed again after the resistors were added. The four-cell master's outputs carry 164 fF a side, most of it along its four banks.
+Before the dummy resistors were drawn, the largest node wiring was 68 fF a side on the master's outputs, 133 fF on biquad 1's node 1 and 194 fF on its node 2, with at most 11.4 fF between the two sides of a pair. These are sums of the extracted capacitance, and they were not summed again after the resistors were added. The four-cell master's outputs carry 164 fF a side, most of it along its four banks (the extracted netlist of `signoff run signoff/master_int.toml`).
 
 ### Crossed corners
 
