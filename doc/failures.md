@@ -66,6 +66,6 @@ Each entry gives what failed, its cause and the fix. Every figure comes from the
 | lock transient | With the 3.4 pF loop capacitor, fast_hot samples 1 and 9 were refused after a 20 us lock, their well bias still moving by 2.02 and 2.46 mV over the last 3 us (`locked`, 10 samples). A 16 us lock, tried to shorten CI, was refused at slow_cold and fast_hot without mismatch. | The slower loop settles in about 20 us from the trim preset where the well must move 100 mV or more. | The command benches lock for 25 us, as `main` does. The same samples then drift by 0.04 and 0.17 mV. |
 | gm_unit | master_ratio_tt, met at 1.86 % over 30 samples, read 3.07 % after master_int was redrawn with its restored plate, and master_ratio_corners 4.15 % at slow_cold and 2.37 % at fast_hot (`signoff run` of `.ci/run`). | The re-extracted master lists its devices in another order, so each fixed seed draws another die. The cell's true ratio sigma is near 2.7 to 3 % (the unit's finger sweep, and 3.09 % for the master's unity-gain frequency alone over 10 seeds in a scratch deck), so the earlier figure was a favourable draw. | The master is four unit cells (ng=4) on four banks of a C_unit node, with loads and cross pair four times as wide, so its own mismatch falls by half and the ratio is 2 by construction. master_ratio reads 1.54 % over 30 samples at tt, 2.22 % over 10 at slow_cold and 1.33 % at fast_hot (`gm_unit`, master_int extracted). slow_cold stays pending. |
 | master_int | The first four-cell master, with 77 dummy fingers a side, read its unity-gain frequency 2.7 % above the one-cell master's at code 15 (`master_ugf` at tt, extracted). | The dummy count was estimated from the replica's and buffer's gate load and an assumed wiring of 200 fF a side, where the drawn outputs carry 164 fF. | 85 fingers, then 90 (next entry). |
-| master_int | The first four-cell master, sized so that `master_ugf` read within 0.04 % of the one-cell master at code 15, trimmed the chain one code higher and locked at 38.87, 39.28 and 38.84 MHz at tt, slow_cold and fast_hot, against 39.50, 40.05 and 39.50 (`locked`). | The master's outputs carry about 20 fF each in the chain that `master_ugf` leaves out, from the buffers' coupling MIM and their bias resistors. That load was 2.4 % of a one-cell node and is 0.6 % of a four-cell node. | Five more dummy gate fingers (90 of 2.72/0.36 um a side). The chain trims to codes 13, 3 and 28 again and locks at 39.48, 40.12 and 39.33 MHz (`locked`). master_ugf reads 1.20, 1.61 and 3.50 %. |
+| master_int | The second four-cell master (85 dummy fingers a side), sized so that `master_ugf` read within 0.04 % of the one-cell master at code 15, trimmed the chain one code higher and locked at 38.87, 39.28 and 38.84 MHz at tt, slow_cold and fast_hot, against 39.50, 40.05 and 39.50 (`locked`). | The master's outputs carry about 20 fF each in the chain that `master_ugf` leaves out, from the buffers' coupling MIM and their bias resistors. That load was 2.4 % of a one-cell node and is 0.6 % of a four-cell node. | Five more dummy gate fingers (90 of 2.72/0.36 um a side). The chain trims to codes 13, 3 and 28 again and locks at 39.48, 40.12 and 39.33 MHz (`locked`). master_ugf reads 1.20, 1.61 and 3.50 %. |
 | lock transient | A lock started at a predicted vctrl, released at enable and stopped after 12 to 13 us, was refused by its own settle test at tt, slow_cold and fast_hot, so every run fell back to the full 25 us lock and took longer (scratch copies of `locked`). | The reference's start-up through the 1 MOhm and 1 pF couplings knocked vctrl about 26 mV off its locked value within 2.2 us, whatever the start, and the loop rings with a period near 14 us. Secant steps on the error OTA's current came 1 us after each step, before vctrl had settled, and one went 27 mV the wrong way. | Not kept. The benches lock for 25 us from the trim preset. |
 | master_ratio fault | After a comment line in circuits/master_int.sp was reworded, the planted `master_ratio` patch no longer applied (`patch --dry-run` on a copy). | The patch carries the comment as context around the signal devices. | The patch was regenerated from the current sources, and both master_int patches were dry-run before the CI run. |
