@@ -211,5 +211,11 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Re-centred by the master's plate of R32, which moves every code down by one, and by the AC search, which no longer leans to the higher code.
      - ``locked`` prints ``well_fb_mv`` for every sample.
      - The codes are 13, 3 and 28 without mismatch. Over the samples the forward bias reads 156 to 236 mV at tt and slow_cold and 237 to 343 mV at fast_hot, at least 57 mV from either end, with codes from 2 to 30. With the four-cell master the samples lock at 179 to 348 mV, at least 52 mV from either end, with codes from 2 to 30 (``.ci/run`` on 2c3bf3c).
+   * - R45
+     - With en high at power-up the wells reached 644 mV of forward bias, and no document named the ramp or polarity.
+     - moderate
+     - Datasheet and README name them.
+     - Scratch ``startup`` copies.
+     - Beyond 0.41 V for 6.6 us (tt).
 
 A short unit length helps R1 but hurts R6 and R9. The choice made for the unit is written in its netlist, and ``doc/failures.md`` records what was tried.

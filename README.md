@@ -23,13 +23,13 @@ Every block is a transistor netlist. The master integrator and biquad 1 are draw
 | vref | input | 1.25 V | reference for the rail |
 | ibias | input | 10 uA into the IP | bias reference |
 | vreg | output | 1.25 V | regulated rail, for monitoring |
-| det | input | | CSA input, detector side |
+| det | input | electrons, drawn out of det | CSA input, detector side. The figures hold for electrons, so that the CSA output rises. With holes the nonlinearity at fast_hot was seen to be larger than the listed figure (datasheet, Detector polarity) |
 | outp, outn | output | rail/2, 200 mV differential at 12 fC | shaper output, 50 fF load each |
 | frefp, frefn | input | 5 MHz, 150 mV peak differential, DC from 0.4 to 0.85 V | tuning reference, coupled inside through MIM |
-| en | input | 1.25 V logic | loop enable, low holds the trim point |
+| en | input | 1.25 V logic | loop enable, low holds the trim point. Hold low while the supply comes up |
 | t4 to t0 | input | 1.25 V logic | trim code, static |
 | vctrl | analog | 0 to 1.25 V | loop capacitor node |
-| vwell | output | vreg less 0 to 0.4 V | tuned n-well |
+| vwell | output | vreg less 0 to 0.4 V once the loop runs, if en was low at power-up | tuned n-well |
 
 ## Blocks
 
@@ -69,7 +69,7 @@ Unless a line says otherwise, each figure comes from the `signoff run signoff/li
 | regulator_pm | regulator.pm_deg | at least 45 deg | 89.5 | 89.5 | 90.0 | met |
 | csa_pm | csa_loop.pm_deg | at least 45 deg | 91.8 | 90.0 | 94.6 | met |
 | cmfb_pm | cmfb_loop.pm_deg | at least 45 deg | 77.6 | 83.1 | 73.2 | met |
-| startup | startup.settle_us | at most 20 us | 1.88 | 3.16 | 1.66 | met |
+| startup | startup.settle_us, after a 10 us supply ramp | at most 20 us | 1.88 | 3.16 | 1.66 | met |
 | tuning_acquire (project) | tuning_loop.acquire_us | at most 20 us | 6.70 | 9.05 | 7.87 | met |
 | master_ratio (project) | gm_unit.master_ratio, sigma over mean | at most 2 % | 1.54 (30 samples) | 2.22 (10) | 1.33 (10) | met at tt and fast_hot, slow_cold pending |
 | master_ugf (master_int) | master.ugf_err_pct | at most 6 % | 1.20 | 1.61 | 3.50 | met |
@@ -107,7 +107,7 @@ The planted faults are patches in tests/faults that signoff applies to a copy of
 
 The whole-chain benches integrate with the trapezoidal rule at steps of at most 4 ns. Every bench runs ngspice's KLU solver with `rshunt=1e12`, 1 pA/V from every node to ground. That settles the bottom plates of open bank bits at the 0 V that their switches' leakage gives, where KLU alone stopped on a pseudo-transient operating point. `enc` switches to the Sparse solver for its noise run, which KLU does not support.
 
-The forward-bias limit of `well_bias` stops the well at 404 to 405 mV at all three corners, and it draws nothing from the loop below that (a deck of error_ota and well_bias).
+Once the loop runs, the forward-bias limit of `well_bias` stops the well at 404 to 405 mV at all three corners, and it draws nothing from the loop below that (a deck of error_ota and well_bias). It acts through the error OTA, so it does not limit the forward bias while en is high during power-up, and en must be held low while the supply comes up (datasheet, Enable and lock).
 
 The noise figures are estimates from `.noise`, since ngspice's devices are silent in transient.
 

@@ -69,3 +69,5 @@ Each entry gives what failed, its cause and the fix. Every figure comes from the
 | master_int | The second four-cell master (85 dummy fingers a side), sized so that `master_ugf` read within 0.04 % of the one-cell master at code 15, trimmed the chain one code higher and locked at 38.87, 39.28 and 38.84 MHz at tt, slow_cold and fast_hot, against 39.50, 40.05 and 39.50 (`locked`). | The master's outputs carry about 20 fF each in the chain that `master_ugf` leaves out, from the buffers' coupling MIM and their bias resistors. That load was 2.4 % of a one-cell node and is 0.6 % of a four-cell node. | Five more dummy gate fingers (90 of 2.72/0.36 um a side). The chain trims to codes 13, 3 and 28 again and locks at 39.48, 40.12 and 39.33 MHz (`locked`). master_ugf reads 1.20, 1.61 and 3.50 %. |
 | lock transient | A lock started at a predicted vctrl, released at enable and stopped after 12 to 13 us, was refused by its own settle test at tt, slow_cold and fast_hot, so every run fell back to the full 25 us lock and took longer (scratch copies of `locked`). | The reference's start-up through the 1 MOhm and 1 pF couplings knocked vctrl about 26 mV off its locked value within 2.2 us, whatever the start, and the loop rings with a period near 14 us. Secant steps on the error OTA's current came 1 us after each step, before vctrl had settled, and one went 27 mV the wrong way. | Not kept. The benches lock for 25 us from the trim preset. |
 | master_ratio fault | After a comment line in circuits/master_int.sp was reworded, the planted `master_ratio` patch no longer applied (`patch --dry-run` on a copy). | The patch carries the comment as context around the signal devices. | The patch was regenerated from the current sources, and both master_int patches were dry-run before the CI run. |
+| well_bias | With en high from the start of a 10 us supply ramp, the wells reached 644 mV of forward bias at tt and 509 mV at fast_hot, and stayed beyond 0.41 V for 6.6 and 4.1 us (scratch copies of `startup`, code 01111). | vctrl starts at 0 V and the follower puts vwell about one gate-source voltage above it. The 0.4 V comparator acts through the error OTA, so it limits nothing until the OTA has charged the loop capacitor. | Open in the circuit. The datasheet tells you to hold en low at power-up. With en raised 2 us after the ramp the forward bias peaked at 306 mV at tt. |
+| regulator, csa | A 1 us supply ramp drove vreg to 1.88 V at tt and 2.05 V at fast_hot. After a 1 ms ramp the CSA output still sat 31 mV off its working point 20 us later at tt (scratch decks). | The regulator's overshoot clamp is sized for the 10 us ramp of `startup`. The cause of the slow-ramp offset was not traced in these runs. | Open in the circuit. The datasheet names the 10 us ramp that the start-up figures hold for. |
