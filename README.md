@@ -23,10 +23,10 @@ Every block is a transistor netlist. The master integrator and biquad 1 are draw
 | vref | input | 1.25 V | reference for the rail |
 | ibias | input | 10 uA into the IP | bias reference |
 | vreg | output | 1.25 V | regulated rail, for monitoring |
-| det | input | electrons, drawn out of det | CSA input, detector side. The figures hold for electrons, so that the CSA output rises. With holes the nonlinearity at fast_hot was seen to be larger than the listed figure (datasheet, Detector polarity) |
+| det | input | | CSA input, detector side. The figures hold for electrons, drawn out of det so that the CSA output rises. With holes the nonlinearity at fast_hot was seen to be larger than the listed figure (datasheet, Detector polarity) |
 | outp, outn | output | rail/2, 200 mV differential at 12 fC | shaper output, 50 fF load each |
 | frefp, frefn | input | 5 MHz, 150 mV peak differential, DC from 0.4 to 0.85 V | tuning reference, coupled inside through MIM |
-| en | input | 1.25 V logic | loop enable, low holds the trim point. Hold low while the supply comes up |
+| en | input | 1.25 V logic | loop enable, low holds the trim point |
 | t4 to t0 | input | 1.25 V logic | trim code, static |
 | vctrl | analog | 0 to 1.25 V | loop capacitor node |
 | vwell | output | vreg less 0 to 0.4 V once the loop runs, if en was low at power-up | tuned n-well |
@@ -107,7 +107,7 @@ The planted faults are patches in tests/faults that signoff applies to a copy of
 
 The whole-chain benches integrate with the trapezoidal rule at steps of at most 4 ns. Every bench runs ngspice's KLU solver with `rshunt=1e12`, 1 pA/V from every node to ground. That settles the bottom plates of open bank bits at the 0 V that their switches' leakage gives, where KLU alone stopped on a pseudo-transient operating point. `enc` switches to the Sparse solver for its noise run, which KLU does not support.
 
-Once the loop runs, the forward-bias limit of `well_bias` stops the well at 404 to 405 mV at all three corners, and it draws nothing from the loop below that (a deck of error_ota and well_bias). It acts through the error OTA, so it does not limit the forward bias while en is high during power-up, and en must be held low while the supply comes up (datasheet, Enable and lock).
+Once the loop runs, the forward-bias limit of `well_bias` stops the well at 404 to 405 mV at all three corners, and it draws nothing from the loop below that (a deck of error_ota and well_bias, schematic). It acts through the error OTA, so it does not limit the forward bias while en is high during power-up, and en must be held low while the supply comes up (datasheet, Enable and lock).
 
 The noise figures are estimates from `.noise`, since ngspice's devices are silent in transient.
 
@@ -165,4 +165,4 @@ The command benches (`locked`, `main`, `enc`, `linearity`) are in `measure/bench
 
 The IP has no clocked logic. The trim code and `en` are static pins, so no logic bench or flow applies.
 
-`.ci/run` on commit 2c3bf3c, in a fresh clone with an empty HOME on 8 cores and nothing else running, took 3976 s and ended with SIGNOFF OPEN for linphaseshaper (linearity and master_ratio_corners at slow_cold pending) and SIGNOFF PASS for master_int and biquad1. The rows of signoff/linphaseshaper.toml took 2958 s and the planted faults 869 s, over the 30 minutes that the specification aims at. The rows are bound by total CPU, about 20,000 CPU-seconds, more than half of it in the 33 runs of `locked`, one for each corner and mismatch sample, each a 25 us lock after the trim search. A shorter lock from a predicted start was refused by its own settle test at every corner (doc/design_review.rst, R31). This is a benchmark, not a timed test.
+`.ci/run` on commit 2c3bf3c, in a fresh clone with an empty HOME on 8 cores and nothing else running, took 3976 s and ended with SIGNOFF OPEN for linphaseshaper (linearity and master_ratio_corners at slow_cold pending) and SIGNOFF PASS for master_int and biquad1. The rows of signoff/linphaseshaper.toml took 2958 s and the planted faults 869 s, over the 30 minutes that the specification aims at. The time of the latest run stands in signoff/pending. The rows are bound by total CPU, about 20,000 CPU-seconds, more than half of it in the 33 runs of `locked`, one for each corner and mismatch sample, each a 25 us lock after the trim search. A shorter lock from a predicted start was refused by its own settle test at every corner (doc/design_review.rst, R31). This is a benchmark, not a timed test.

@@ -13,10 +13,10 @@ The IP contains no clocked logic.
 | vref | input | 1.25 V | reference for the rail |
 | ibias | input | 10 uA into the IP | bias reference |
 | vreg | output | 1.25 V | regulated rail, for monitoring |
-| det | input | electrons, drawn out of det | CSA input, detector side. The figures hold for electrons, so that the CSA output rises. With holes the nonlinearity at fast_hot was seen to be larger than the listed figure (see Detector polarity) |
+| det | input | | CSA input, detector side. The figures hold for electrons, drawn out of det so that the CSA output rises. With holes the nonlinearity at fast_hot was seen to be larger than the listed figure (see Detector polarity) |
 | outp, outn | output | rail/2, 200 mV differential at 12 fC | shaper output, 50 fF load each |
 | frefp, frefn | input | 5 MHz sine, 150 mV peak differential, DC from 0.4 to 0.85 V | tuning reference, coupled inside through MIM |
-| en | input | 1.25 V logic | loop enable, low holds the trim point. Hold low while the supply comes up |
+| en | input | 1.25 V logic | loop enable, low holds the trim point |
 | t4 to t0 | input | 1.25 V logic | trim code (t4 is the MSB), static |
 | vctrl | analog | 0 to 1.25 V | loop capacitor node, for monitoring and for forcing in AC testbenches |
 | vwell | output | vreg less 0 to 0.4 V once the loop runs, if en was low at power-up | tuned n-well, for monitoring |
@@ -31,7 +31,7 @@ The testbenches feed vdda through 0.5 Ohm, vref through 1 kOhm and every logic p
 
 The start-up figures hold for a 10 us ramp of vdda and vref from zero, the ramp of the `startup` testbench. The rail and the CSA outputs then settle within the specification's 20 us, which means vreg within 2 % of 1.25 V and the CSA outputs, the shaper outputs and the common mode of every shaper node pair within 20 mV of their working point. At tt, slow_cold and fast_hot they settled 1.88, 3.16 and 1.66 us after the end of the ramp (`startup`, extracted chain). The regulator's overshoot clamp is sized for this ramp.
 
-Other ramps are not covered by the figures, and the two that were run were seen to fail. They were run only in scratch decks at tt and fast_hot, which are not testbenches of the project, with vdda, vref and the ibias current ramped together from zero and en low. In a copy of the `startup` deck with a 1 us ramp, vreg rose to 1.88 V at tt and 2.05 V at fast_hot and stayed above 1.32 V for 1.6 and 1.8 us, so every thin-oxide device on the rail saw that overshoot. With a 1 ms ramp at tt, in a deck of the regulator, the bias, the CSA pair and gm_input alone (schematic), the CSA output still sat 31 mV above its working point 20 us after the ramp, and its 12 fC step was 1.5 % smaller than 20 us after a 10 us ramp. The 1 ms ramp was not run on the whole IP.
+Other ramps are not covered by the figures, and the two that were run were seen to fail. They were run only in scratch decks, which are not testbenches of the project, with vdda, vref and the ibias current ramped together from zero and en low. In the deck that `signoff sim signoff/linphaseshaper.toml startup` writes at tt and fast_hot (extracted chain), run with ngspice after its ramps were set to 1 us, vreg rose to 1.88 V at tt and 2.05 V at fast_hot and stayed above 1.32 V for 1.6 and 1.8 us, so every thin-oxide device on the rail saw that overshoot. With a 1 ms ramp at tt, in a plain ngspice deck of the regulator, the bias, the CSA pair and gm_input alone (schematic, not kept in the project), the CSA output still sat 31 mV above its working point 20 us after the ramp, and its 12 fC step was 1.5 % smaller than 20 us after a 10 us ramp. The 1 ms ramp was not run on the whole IP.
 
 ### Tuning reference
 
@@ -53,13 +53,13 @@ This picks the code whose master unity-gain frequency lies nearest 5 MHz at the 
 
 With en low the well follower holds vctrl at a preset that gives 0.2 V of forward bias. Raise en after the trim code is set, and the error OTA then integrates the difference of the squared master input and output amplitudes on vctrl until the master's unity gain sits at 5 MHz. Once the loop runs, a comparator in the well drive stops the forward bias near 0.4 V.
 
-Hold en low while the supply comes up, and raise it after the rail has settled. The comparator acts through the error OTA, so it limits the forward bias only once the loop runs. With en high at power-up, vctrl starts at 0 V and the well follower puts vwell about one gate-source voltage above it, and nothing limits the forward bias until the error OTA has charged the loop capacitor. With en rising with the supply over a 10 us ramp, the wells were seen to be forward biased up to 644 mV at tt and 509 mV at fast_hot, and beyond 0.41 V for 6.6 and 4.1 us. Every PMOS source and drain junction of the shaper and the master is then forward biased, and the PDK's MOS models leave out the parasitic vertical PNP that would carry that current into the substrate, so the simulations cannot show it. With en held low through the ramp and raised 2 us after it, the forward bias peaked at 306 mV at tt. These runs are scratch copies of the `startup` deck at its code 01111 (extracted chain) with the ibias current ramped with the supply, and no testbench of the project repeats them.
+Hold en low while the supply comes up, and raise it after the rail has settled. The comparator acts through the error OTA. With en high at power-up, vctrl starts at 0 V and the well follower puts vwell about one gate-source voltage above it, and nothing limits the forward bias until the error OTA has charged the loop capacitor. With en rising with the supply over a 10 us ramp, the wells were seen to be forward biased up to 644 mV at tt and 509 mV at fast_hot, and beyond 0.41 V for 6.6 and 4.1 us. Every PMOS source and drain junction of the shaper and the master is then forward biased, and the PDK's MOS models leave out the parasitic vertical PNP that would carry that current into the substrate, so the simulations cannot show it. With en held low through the ramp and raised 2 us after it, the forward bias peaked at 306 mV at tt. These runs are the deck that `signoff sim signoff/linphaseshaper.toml startup --corner tt --samples 0` (or `--corner fast_hot`) writes, at its code 01111 (extracted chain), run with ngspice after its en source was changed and the ibias current was ramped with the supply. No testbench of the project repeats them.
 
 The 3.4 pF loop capacitor and the well's decoupling are inside the IP, so no external component is needed on vctrl or vwell.
 
 ### Detector polarity
 
-The CSA is built for electrons. Every testbench draws the detector current out of det, so the CSA output steps up, and every figure of this datasheet holds for that polarity. With holes (current into det) the nonlinearity at fast_hot was seen to be larger than the listed figure. A scratch copy of `linearity` with the charge reversed, otherwise the same bench with the same trim and lock, read 1.72, 0.82 and 4.32 % at tt, slow_cold and fast_hot, against 1.42, 0.25 and 2.98 % for electrons, and its 12 fC peak at fast_hot was 164.1 mV against 182.9 mV (extracted chain).
+The CSA is built for electrons, and every testbench draws the detector current out of det. With holes (current into det) the output steps down. `signoff sim signoff/linphaseshaper.toml linearity --corner tt,slow_cold,fast_hot --samples 0`, run on a scratch copy of the project whose `linearity` bench reverses the detector current and reads v(outn) less v(outp), and otherwise the same bench with the same trim and lock, read 1.72, 0.82 and 4.32 % at tt, slow_cold and fast_hot, against 1.42, 0.25 and 2.98 % for electrons, and its 12 fC peak at fast_hot was 164.1 mV against 182.9 mV (extracted chain).
 
 ## Pole set as built
 
